@@ -1,0 +1,47 @@
+# Skalder build and test
+PYTHON ?= python3
+IVERILOG ?= iverilog
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all model rtl unit signoff pending main test clean
+
+all: model rtl
+
+model: build/model/ladder_design.inc
+
+build/model/ladder_design.inc: model/ladder_design.py
+	mkdir -p build/model
+	$(PYTHON) model/ladder_design.py --include $@
+
+rtl: build/rtl/trim_sar_cosim.vvp
+
+build/rtl/trim_sar_cosim.vvp: rtl/trim_sar.sv rtl/trim_sar_cosim.sv
+	mkdir -p build/rtl
+	$(IVERILOG) -g2012 -o $@ $^
+
+build/rtl/trim_sar_tb.vvp: rtl/trim_sar.sv tests/trim_sar_tb.sv
+	mkdir -p build/rtl
+	$(IVERILOG) -g2012 -o $@ $^
+
+# measurement, ladder and SAR unit tests
+unit: build/rtl/trim_sar_tb.vvp
+	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
+	vvp -n build/rtl/trim_sar_tb.vvp
+
+# the whole sign-off, one run a configuration
+signoff: all
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+# the main job: whole circuit at typical, start-up trim and a 100 kHz tone
+main: all
+	signoff sim signoff/skalder.toml startup --corner tt
+	signoff sim signoff/skalder.toml tone_100k --corner tt
+
+test: unit signoff pending
+
+clean:
+	rm -rf build

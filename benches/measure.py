@@ -1,0 +1,193 @@
+#!/usr/bin/env python3
+"""Figures from the sampled output of the Skalder benches.
+
+The whole-circuit decks write the differential output current with wrdata.
+We read it as one sample a clock, at the end of the phase in which the
+output is held, and take the figures from a DFT over whole tone periods.
+"""
+
+import argparse
+import math
+import os
+import re
+import sys
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_wrdata(path):
+    """Time and value columns of an ngspice wrdata file (one vector)."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    rows = []
+    with open(path) as data:
+        for number, line in enumerate(data, 1):
+            fields = line.split()
+            if not fields:
+                continue
+            try:
+                values = [float(field) for field in fields]
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a number in {line.strip()!r}")
+            if len(values) < 2:
+                raise MeasureError(f"{path}:{number}: expected time and value")
+            rows.append(values[:2])
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: fewer than two points")
+    table = np.array(rows)
+    if np.any(np.diff(table[:, 0]) < 0):
+        raise MeasureError(f"{path}: time is not monotonic")
+    return table[:, 0], table[:, 1]
+
+
+def sample(time, value, start, period, count):
+    """One sample a clock, linearly interpolated at start + n period."""
+    instants = start + period * np.arange(count)
+    if instants[0] < time[0] or instants[-1] > time[-1]:
+        raise MeasureError(
+            f"samples from {instants[0]:.4g} s to {instants[-1]:.4g} s lie outside the record "
+            f"({time[0]:.4g} s to {time[-1]:.4g} s)")
+    return np.interp(instants, time, value)
+
+
+def tone_bins(samples, bins):
+    """Peak amplitude at each DFT bin of a record of whole periods."""
+    count = len(samples)
+    spectrum = np.fft.rfft(samples - np.mean(samples)) * 2.0 / count
+    amplitudes = []
+    for b in bins:
+        if b <= 0 or b >= count / 2:
+            raise MeasureError(f"bin {b} is outside 1 to {count // 2 - 1}")
+        amplitudes.append(abs(spectrum[b]))
+    return amplitudes
+
+
+def thd_dbc(samples, cycles, harmonics=5):
+    """Harmonics 2 to 5 over the fundamental, in dBc. Harmonics that alias
+    past Nyquist fold back into the record and are taken where they land."""
+    count = len(samples)
+    fundamental = tone_bins(samples, [cycles])[0]
+    if fundamental <= 0:
+        raise MeasureError("no fundamental")
+    spectrum = np.fft.rfft(samples - np.mean(samples)) * 2.0 / count
+    power = 0.0
+    for h in range(2, harmonics + 1):
+        b = (h * cycles) % count
+        b = min(b, count - b)
+        if b == 0 or b == cycles:
+            continue
+        power += abs(spectrum[b]) ** 2
+    if power == 0.0:
+        return -300.0
+    return 10 * math.log10(power / fundamental ** 2)
+
+
+def design_gain(name, include="benches/ladder_design.inc"):
+    """A design gain in dB from the generated include."""
+    if not os.path.isfile(include):
+        raise MeasureError(f"{include}: no such file")
+    pattern = re.compile(r"^\.param\s+" + re.escape(name) + r"\s*=\s*(\S+)\s*$")
+    with open(include) as text:
+        for line in text:
+            found = pattern.match(line.strip())
+            if found:
+                return float(found.group(1))
+    raise MeasureError(f"{include}: no parameter {name}")
+
+
+def settle_time(time, value, step_time, tolerance=1e-3, initial=None):
+    """Time after step_time from which value stays within tolerance of the
+    step's final value (the last sample). initial defaults to the value at step_time."""
+    if step_time < time[0] or step_time >= time[-1]:
+        raise MeasureError("the step lies outside the record")
+    final = value[-1]
+    if initial is None:
+        initial = float(np.interp(step_time, time, value))
+    step = final - initial
+    if step == 0:
+        raise MeasureError("no step")
+    after = time >= step_time
+    outside = np.nonzero(after & (np.abs(value - final) > tolerance * abs(step)))[0]
+    if len(outside) == 0:
+        return 0.0
+    last = outside[-1]
+    if last + 1 >= len(time):
+        raise MeasureError("the record ends before the value settles")
+    # interpolate the crossing into the band
+    t0, t1 = time[last], time[last + 1]
+    e0, e1 = abs(value[last] - final), abs(value[last + 1] - final)
+    band = tolerance * abs(step)
+    crossing = t0 + (t1 - t0) * (e0 - band) / (e0 - e1) if e0 != e1 else t1
+    return crossing - step_time
+
+
+def trip_point(level, decision):
+    """Level at which a decision sequence first goes from 0 to 1 as level
+    rises, midway between the last 0 and the first 1."""
+    level = np.asarray(level, dtype=float)
+    decision = np.asarray(decision)
+    if len(level) != len(decision) or len(level) < 2:
+        raise MeasureError("level and decision must pair up, two at least")
+    if np.any(np.diff(level) <= 0):
+        raise MeasureError("level must rise")
+    if not set(np.unique(decision)) <= {0, 1}:
+        raise MeasureError("decisions must be 0 or 1")
+    ones = np.nonzero(decision == 1)[0]
+    if len(ones) == 0 or ones[0] == 0:
+        raise MeasureError("no 0 to 1 transition")
+    first = ones[0]
+    return 0.5 * (level[first - 1] + level[first])
+
+
+def tone_figures(args):
+    time, value = read_wrdata(os.path.join(args.dir, args.data))
+    samples = sample(time, value, args.start, args.period, args.count)
+    output = tone_bins(samples, [args.cycles])[0]
+    gain_db = 20 * math.log10(output / (args.input_rms * math.sqrt(2)))
+    print(f"gain_db = {gain_db:.4f}")
+    print(f"gain_error_db = {gain_db - design_gain(args.design):.4f}")
+    print(f"thd_dbc = {thd_dbc(samples, args.cycles):.2f}")
+
+
+def two_tone_figures(args):
+    time, value = read_wrdata(os.path.join(args.dir, args.data))
+    samples = sample(time, value, args.start, args.period, args.count)
+    low, high = tone_bins(samples, [args.cycles, args.cycles_high])
+    if high <= 0:
+        raise MeasureError("no output at the high tone")
+    gain_low = 20 * math.log10(low / (args.input_rms * math.sqrt(2)))
+    gain_high = 20 * math.log10(high / (args.input_rms_high * math.sqrt(2)))
+    print(f"rejection_db = {gain_low - gain_high:.2f}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Figures of the sampled Skalder output")
+    parser.add_argument("figure", choices=["tone", "two_tone"])
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--data", required=True)
+    parser.add_argument("--start", type=float, required=True, help="first sample, s")
+    parser.add_argument("--period", type=float, default=200e-9)
+    parser.add_argument("--count", type=int, default=50)
+    parser.add_argument("--cycles", type=int, default=1, help="tone periods in the record")
+    parser.add_argument("--input-rms", type=float, required=True)
+    parser.add_argument("--cycles-high", type=int, default=10)
+    parser.add_argument("--input-rms-high", type=float, default=2e-6)
+    parser.add_argument("--design", default="ladder_gain_100k_db")
+    args = parser.parse_args(argv)
+    try:
+        if args.figure == "tone":
+            tone_figures(args)
+        else:
+            two_tone_figures(args)
+    except MeasureError as error:
+        print(f"measure: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
