@@ -1,0 +1,20 @@
+* Skalder whole-circuit bench: supply, clock, reference and next stage
+vdd vdd 0 {vdd}
+vbench vbench 0 {vdd}
+
+* 5 MHz clock through 1 kohm with 1 ns edges
+vclk clk_src 0 pulse(0 {vdd} 0 1n 1n 99n 200n)
+rclk clk_src clk 1k
+
+* 10 uA reference into bias_gen
+iref vbench iref 10u
+
+* next stage: a diode-connected current input a pin, with its wiring
+voutp outp outp_load 0
+voutn outn outn_load 0
+xloadp outp_load outp_load 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xloadn outn_load outn_load 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+cloadp outp 0 200f
+cloadn outn 0 200f
+
+xdut vdd 0 inp inn outp outn iref clk rst_n trim_done skalder_top
