@@ -35,7 +35,7 @@ let idiff = (i(voutp) - i(voutn)) * 1e9
 let before = 0
 let n = 0
 while n < 10
-  let instant = 4u + (90 + n) * 200n + 95n
+  let instant = 4u + (90 + n) * 200n + 90n
   meas tran sample find idiff at=$&instant
   let before = before + sample / 10
   let n = n + 1
@@ -46,7 +46,7 @@ echo "offset_before_na = $&before"
 let after = 0
 let n = 0
 while n < 5
-  let instant = 4u + (155 + n) * 200n + 95n
+  let instant = 4u + (155 + n) * 200n + 90n
   meas tran sample find idiff at=$&instant
   let after = after + sample / 5
   let n = n + 1

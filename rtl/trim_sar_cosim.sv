@@ -1,0 +1,19 @@
+// Vector wrapper of trim_sar for ngspice d_cosim
+`timescale 1ns/1ps
+
+module trim_sar_cosim (
+  input  logic [2:0] in,
+  output logic [8:0] out
+);
+
+  trim_sar sar (
+    .clk    (in[0]),
+    .rst_n  (in[1]),
+    .cmp    (in[2]),
+    .code   (out[5:0]),
+    .enable (out[6]),
+    .cal    (out[7]),
+    .done   (out[8])
+  );
+
+endmodule
