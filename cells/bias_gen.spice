@@ -1,0 +1,48 @@
+* bias lines for the integrators, trim_dac and sense_load
+
+.subckt bias_gen vdd vss iref vbn vbc vbp vbpc vref vbyp idac isense
+
+* NMOS reference, 2 uA/sq at L=4
+* Every fixed sink in the cells scales from this density (W = 2 um per uA at L=4).
+* The diode runs at four times iref because vbn carries several pF of sink gates
+* and must recover from the phase kicks within a few ns.
+xpass iref vdd vbn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=4.58 ps=4.58 $ always on, joins iref to the diode
+xref vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=80 l=4 ad=23.2 as=23.2 pd=80.58 ps=80.58 $ 40 uA diode
+xboost vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=2 ad=34.8 as=34.8 pd=120.58 ps=120.58 $ adds 30 uA to iref
+xdecap_vbn vbn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ about 2 pF
+cwire_vbn vbn vss 50f $ wire-load estimate
+
+* Y source gate, PMOS 0.5 uA/sq at L=2
+* Run at 40 uA and decoupled to vdd, because the Y swings kick it and Jc follows.
+xlegp vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=80 l=4 ad=23.2 as=23.2 pd=80.58 ps=80.58
+xpdiode vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=2 ad=46.4 as=46.4 pd=160.58 ps=160.58 $ 40 uA, same density as the Y sources
+xdecap_vbp vbp vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ about 2 pF
+cwire_vbp vbp vss 30f $ wire-load estimate
+
+* storage-gate target, storage density 0.5 uA/sq at L=2
+xlegr vref vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=20.58 ps=20.58
+xrdiode vref vref vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=40.58 ps=40.58 $ replica of a storage device at bias
+cwire_vref vref vss 30f $ wire-load estimate
+
+* lvt cascode gate, 0.5 uA per um of W at L=0.5
+* The triode device under the diode lifts the fold nodes about 0.2 V above ground.
+xlegc vbc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=40.58 ps=40.58
+xcdiode vbc vbc cfold vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=20.58 ps=20.58
+xctriode cfold vbc vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=2.58 ps=2.58 $ sets the fold-node level
+cwire_vbc vbc vss 30f $ wire-load estimate
+
+* bypass node, follower at the cascode density
+xbypfollow vdd vbc vbyp vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=40.58 ps=40.58 $ 20 uA, sources or sinks the bypassed branches
+xbypsink vbyp vbn vss vss sky130_fd_pr__nfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=40.58 ps=40.58
+cwire_vbyp vbyp vss 50f $ wire-load estimate
+
+* PMOS branch cascode gate, 0.25 uA per um of W at L=0.5
+xlegpc vbpc vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=20.58 ps=20.58
+xpcdiode vbpc vbpc pcsrc vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=40.58 ps=40.58
+xpctriode pcsrc vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=4.58 ps=4.58 $ leaves about 0.2 V across the copies
+cwire_vbpc vbpc vss 30f $ wire-load estimate
+
+* 5 uA outputs for trim_dac and sense_load
+xidac idac vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=10.58 ps=10.58
+xisense isense vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=10.58 ps=10.58
+.ends

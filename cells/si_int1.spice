@@ -1,0 +1,81 @@
+* si_int1: folded-cascode copier integrator, K = 0.2937
+.include sc_cmfb.spice
+
+.subckt si_int1 vdd vss xp xn o2p o2n vbn vbc vbp vbpc vref vbyp pa pab pae paeb pb pbb pbe pbeb cmfb_out cmfb_in
+
+* storage pair, side p
+xstore1_p xp g1_p vdd vdd sky130_fd_pr__pfet_01v8 w=104.0 l=2 ad=30.16 as=30.16 pd=104.58 ps=104.58 $ 26 uA at 0.5 uA/sq, L=2 for matching
+xstore2_p xp g2_p vdd vdd sky130_fd_pr__pfet_01v8 w=104.0 l=2 ad=30.16 as=30.16 pd=104.58 ps=104.58
+xcstore1_p g1_p vdd sky130_fd_pr__cap_mim_m3_1 w=30.6 l=30.6 $ MST on the input phase, 3.27 pF in all
+xcstore2_p g2_p vdd sky130_fd_pr__cap_mim_m3_1 w=24.7 l=24.7 $ MST on the other phase, 3.27 pF in all
+
+* cascode and Y source, side p
+xcasc_p y_p vbc xp vss sky130_fd_pr__nfet_01v8_lvt w=40.0 l=0.5 ad=11.6 as=11.6 pd=40.58 ps=40.58 $ 20 uA, gm sets settling
+xysrc_p y_p vbp vdd vdd sky130_fd_pr__pfet_01v8 w=80.0 l=2 ad=23.2 as=23.2 pd=80.58 ps=80.58
+xsw1n_p y_p pae g1_p vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=4.58 ps=4.58 $ wide, the switch is in the settling loop
+xsw1p_p y_p paeb g1_p vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=4.58 ps=4.58
+xsw2n_p y_p pbe g2_p vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=4.58 ps=4.58
+xsw2p_p y_p pbeb g2_p vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=4.58 ps=4.58
+
+* fold-node sink, side p
+xsink_p xp vbn vss vss sky130_fd_pr__nfet_01v8 w=115.2 l=4 ad=33.408 as=33.408 pd=115.78 ps=115.78 $ 57.6 of 72 uA, single long device
+xsinkcm_p xp cmfb_in vss vss sky130_fd_pr__nfet_01v8 w=28.8 l=4 ad=8.352 as=8.352 pd=29.38 ps=29.38 $ CMFB share
+xsinkpd_p xp vbn vss vss sky130_fd_pr__nfet_01v8 w=20.0 l=4 ad=5.8 as=5.8 pd=20.58 ps=20.58 $ 10 uA input mean
+cwire_xp xp vss 20f $ wire-load estimate
+cwire_y_p y_p vss 10f $ wire-load estimate
+
+* branch to o2p
+xcopy0_p bc0_p g2_p vdd vdd sky130_fd_pr__pfet_01v8 w=30.54 l=2 ad=8.857 as=8.857 pd=31.12 ps=31.12 $ K = 0.2937, 61 um2 for offset
+xcopyc0_p bo0_p vbpc bc0_p vdd sky130_fd_pr__pfet_01v8 w=30.54 l=0.5 ad=8.857 as=8.857 pd=31.12 ps=31.12
+xbsink0_p bo0_p vbn vss vss sky130_fd_pr__nfet_01v8 w=15.27 l=4 ad=4.428 as=4.428 pd=15.85 ps=15.85 $ branch bias 7.64 uA
+xsteer0_p bo0_p pab o2p vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58
+xbypass0_p bo0_p pbb vbyp vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58
+
+* branch to xn
+xcopy1_p bc1_p g2_p vdd vdd sky130_fd_pr__pfet_01v8 w=30.54 l=2 ad=8.857 as=8.857 pd=31.12 ps=31.12
+xcopyc1_p bo1_p vbpc bc1_p vdd sky130_fd_pr__pfet_01v8 w=30.54 l=0.5 ad=8.857 as=8.857 pd=31.12 ps=31.12
+xbsink1_p bo1_p vbn vss vss sky130_fd_pr__nfet_01v8 w=15.27 l=4 ad=4.428 as=4.428 pd=15.85 ps=15.85
+xsteer1_p bo1_p pbb xn vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58
+xbypass1_p bo1_p pab vbyp vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58
+
+* storage pair, side n
+xstore1_n xn g1_n vdd vdd sky130_fd_pr__pfet_01v8 w=104.0 l=2 ad=30.16 as=30.16 pd=104.58 ps=104.58
+xstore2_n xn g2_n vdd vdd sky130_fd_pr__pfet_01v8 w=104.0 l=2 ad=30.16 as=30.16 pd=104.58 ps=104.58
+xcstore1_n g1_n vdd sky130_fd_pr__cap_mim_m3_1 w=30.6 l=30.6
+xcstore2_n g2_n vdd sky130_fd_pr__cap_mim_m3_1 w=24.7 l=24.7
+
+* cascode and Y source, side n
+xcasc_n y_n vbc xn vss sky130_fd_pr__nfet_01v8_lvt w=40.0 l=0.5 ad=11.6 as=11.6 pd=40.58 ps=40.58
+xysrc_n y_n vbp vdd vdd sky130_fd_pr__pfet_01v8 w=80.0 l=2 ad=23.2 as=23.2 pd=80.58 ps=80.58
+xsw1n_n y_n pae g1_n vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=4.58 ps=4.58
+xsw1p_n y_n paeb g1_n vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=4.58 ps=4.58
+xsw2n_n y_n pbe g2_n vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=4.58 ps=4.58
+xsw2p_n y_n pbeb g2_n vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=4.58 ps=4.58
+
+* fold-node sink, side n
+xsink_n xn vbn vss vss sky130_fd_pr__nfet_01v8 w=115.2 l=4 ad=33.408 as=33.408 pd=115.78 ps=115.78
+xsinkcm_n xn cmfb_in vss vss sky130_fd_pr__nfet_01v8 w=28.8 l=4 ad=8.352 as=8.352 pd=29.38 ps=29.38
+xsinkpd_n xn vbn vss vss sky130_fd_pr__nfet_01v8 w=20.0 l=4 ad=5.8 as=5.8 pd=20.58 ps=20.58
+cwire_xn xn vss 20f $ wire-load estimate
+cwire_y_n y_n vss 10f $ wire-load estimate
+
+* branch to o2n
+xcopy0_n bc0_n g2_n vdd vdd sky130_fd_pr__pfet_01v8 w=30.54 l=2 ad=8.857 as=8.857 pd=31.12 ps=31.12
+xcopyc0_n bo0_n vbpc bc0_n vdd sky130_fd_pr__pfet_01v8 w=30.54 l=0.5 ad=8.857 as=8.857 pd=31.12 ps=31.12
+xbsink0_n bo0_n vbn vss vss sky130_fd_pr__nfet_01v8 w=15.27 l=4 ad=4.428 as=4.428 pd=15.85 ps=15.85
+xsteer0_n bo0_n pab o2n vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58
+xbypass0_n bo0_n pbb vbyp vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58
+
+* branch to xp
+xcopy1_n bc1_n g2_n vdd vdd sky130_fd_pr__pfet_01v8 w=30.54 l=2 ad=8.857 as=8.857 pd=31.12 ps=31.12
+xcopyc1_n bo1_n vbpc bc1_n vdd sky130_fd_pr__pfet_01v8 w=30.54 l=0.5 ad=8.857 as=8.857 pd=31.12 ps=31.12
+xbsink1_n bo1_n vbn vss vss sky130_fd_pr__nfet_01v8 w=15.27 l=4 ad=4.428 as=4.428 pd=15.85 ps=15.85
+xsteer1_n bo1_n pbb xp vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58
+xbypass1_n bo1_n pab vbyp vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58
+
+* photodiode match
+xcpd xn vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF as the photodiode
+
+* common-mode loop
+xcmfb vdd vss y_p y_n vref vbn cmfb_out pa pab pb pbb sc_cmfb
+.ends
