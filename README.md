@@ -26,12 +26,28 @@ output offset.
 
 ## Results
 
-The table below is signoff's specification table of the run named under it.
-Every figure is from the schematic (transistors with junction areas and
-estimated wire loads) unless it says otherwise; no figure here is extracted
-or from the model yet.
+These figures come from single-bench runs at the typical corner
+(`signoff sim signoff/skalder.toml BENCH --corner tt`, and `--corner ss` or
+`ff` where named) of the commit that adds the integrator cells. All are
+schematic figures; nothing is extracted, and the model is not built yet. The
+whole sign-off's own table is left in `build/signoff/skalder/spec/table.md`
+by `make test`.
 
-RESULTS_TABLE
+| Row | Limit | Figure | Source | State |
+|---|---|---|---|---|
+| gain_100k_typical | -0.5 to 0.5 dB | -21.7 dB (tt) | schematic, tone_100k | unmet, in doc/failures.rst |
+| thd_100k | at most -40 dBc | -18.1 dBc (tt) | schematic, tone_100k | unmet |
+| power | at most 3.6 mW | 1.61 mW (tt) | schematic, tone_100k | met |
+| comparator_offset | -30 to 30 nA | -4.0 nA (tt), -0.03 (ss), -0.05 (ff) | schematic, comparator | met |
+| comparator_offset_mismatch | -30 to 30 nA | up to -230 nA | schematic, comparator, mismatch | unmet |
+| settle | at most 80 ns | 77.1 ns (tt), 89.4 ns (ff) | schematic, settle | unmet at ff |
+| headroom (1.8 V, ss) | at least 0 mV | 7.1 mV | schematic, headroom | met |
+| headroom_low_supply (1.62 V, ss) | at least 0 mV | 6.7 mV | schematic, headroom | met |
+| cmfb_phase_margin | at least 50 deg | no crossing | schematic, cmfb_loop | unmeasured |
+| trim_clocks | at most 200 | 148 (SAR in Icarus through d_cosim) | sar_cosim | met in sar_cosim |
+
+The open rows and unbuilt parts, with their reasons, are listed in
+`signoff/pending`.
 
 ## Tools
 
