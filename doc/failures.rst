@@ -41,6 +41,20 @@ The fix is a make-before-break steering pair on each input pin of si_int1
 1 pF matching capacitor moved onto the pin side so that only the signal is
 steered. It is tried as attempt 2 below.
 
+Whole-circuit gain at 100 kHz, attempt 2
+----------------------------------------
+
+The input steering pair of attempt 1's fix was tried on a copy of the cells
+(si_int1 with inp and inn as pins ahead of the steering pair, mean sinks and
+the 1 pF on the pin side, si_int2's crossed branch onto the fold nodes). It
+moved the gain error from -21.7 dB to +4.26 dB, with -17.2 dBc of THD and
+1.61 mW (run tone_100k at tt on that copy). So the differencing input was
+the main cause, and the ladder now integrates. The remaining +4.3 dB and the
+strong harmonics point at a cell that leaves its bias or clips at full
+scale. The change is not yet in the committed cells, because the sign-off
+run that checks it did not fit into the time left. The next attempt puts it
+in the cells and measures each cell's stored current in the joined circuit.
+
 Comparator offset under mismatch, attempt 1
 -------------------------------------------
 
