@@ -44,7 +44,13 @@ by `make test`.
 | headroom (1.8 V, ss) | at least 0 mV | 7.1 mV | schematic, headroom | met |
 | headroom_low_supply (1.62 V, ss) | at least 0 mV | 6.7 mV | schematic, headroom | met |
 | cmfb_phase_margin | at least 50 deg | no crossing | schematic, cmfb_loop | unmeasured |
-| trim_clocks | at most 200 | 148 (SAR in Icarus through d_cosim) | sar_cosim | met in sar_cosim |
+| trim_clocks | at most 200 | 147.1 (every corner) | schematic, startup | met |
+| offset_trimmed | -100 to 100 nA | -1.0 to 31.6 nA over the corners | schematic, startup | met |
+| offset_trimmed_mismatch | -100 to 100 nA | -669 to +318 nA, 8 samples | schematic, startup | unmet |
+| rejection_1m | at least 40 dB | 39.2 to 39.7 dB | schematic, two_tone | unmet |
+
+The rows of startup and two_tone, and every corner figure, come from the
+full `make test` run on a clean clone of commit a567cbe.
 
 The open rows and unbuilt parts, with their reasons, are listed in
 `signoff/pending`.
