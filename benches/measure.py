@@ -143,6 +143,38 @@ def trip_point(level, decision):
     return 0.5 * (level[first - 1] + level[first])
 
 
+def read_indexed(path):
+    """Values of an ngspice wrdata file of one plain vector, in index order."""
+    index, value = read_wrdata(path)
+    if np.any(index != np.arange(len(index))):
+        raise MeasureError(f"{path}: first column is not the index 0, 1, 2, ...")
+    return value
+
+
+def bias_error_pct(currents, design):
+    """Worst deviation of the storage currents from their design bias, in
+    percent of that bias, with its sign. Currents are magnitudes in A and
+    design lists one bias (A) for each current."""
+    currents = np.abs(np.asarray(currents, dtype=float))
+    design = np.asarray(design, dtype=float)
+    if len(currents) != len(design) or len(design) == 0:
+        raise MeasureError(f"{len(currents)} currents for {len(design)} design biases")
+    if np.any(design <= 0):
+        raise MeasureError("design biases must be positive")
+    error = (currents / design - 1) * 100
+    worst = int(np.argmax(np.abs(error)))
+    return float(error[worst]), worst
+
+
+def bias_figures(args):
+    currents = read_indexed(os.path.join(args.dir, args.data))
+    per_cell = [float(b) * 1e-6 for b in args.design_ua.split(",")]
+    design = np.repeat(per_cell, args.per_cell)
+    error, worst = bias_error_pct(currents, design)
+    print(f"bias_error_pct = {error:.2f}")
+    print(f"bias_worst_cell = {worst // args.per_cell + 1}")
+
+
 def tone_figures(args):
     time, value = read_wrdata(os.path.join(args.dir, args.data))
     samples = sample(time, value, args.start, args.period, args.count)
@@ -166,23 +198,29 @@ def two_tone_figures(args):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Figures of the sampled Skalder output")
-    parser.add_argument("figure", choices=["tone", "two_tone"])
+    parser.add_argument("figure", choices=["tone", "two_tone", "bias"])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--data", required=True)
-    parser.add_argument("--start", type=float, required=True, help="first sample, s")
+    parser.add_argument("--start", type=float, default=None, help="first sample, s")
     parser.add_argument("--period", type=float, default=200e-9)
     parser.add_argument("--count", type=int, default=50)
     parser.add_argument("--cycles", type=int, default=1, help="tone periods in the record")
-    parser.add_argument("--input-rms", type=float, required=True)
+    parser.add_argument("--input-rms", type=float, default=None)
     parser.add_argument("--cycles-high", type=int, default=10)
     parser.add_argument("--input-rms-high", type=float, default=2e-6)
     parser.add_argument("--design", default="ladder_gain_100k_db")
+    parser.add_argument("--design-ua", default="26,33,35,22,17", help="storage bias a cell, uA")
+    parser.add_argument("--per-cell", type=int, default=4, help="storage devices a cell")
     args = parser.parse_args(argv)
+    if args.figure in ("tone", "two_tone") and (args.start is None or args.input_rms is None):
+        parser.error("tone figures need --start and --input-rms")
     try:
         if args.figure == "tone":
             tone_figures(args)
-        else:
+        elif args.figure == "two_tone":
             two_tone_figures(args)
+        else:
+            bias_figures(args)
     except MeasureError as error:
         print(f"measure: {error}", file=sys.stderr)
         return 1

@@ -28,7 +28,12 @@ xdut vdd 0 inp inn outp outn iref clk rst_n trim_done skalder_top
 .control
 set num_threads=1
 save i(voutp) i(voutn) v(trim_done) v(rst_n)
-tran 1n 36.2u
+save @m.xdut.xint1.xstore1_p.msky130_fd_pr__pfet_01v8[id] @m.xdut.xint1.xstore1_n.msky130_fd_pr__pfet_01v8[id] @m.xdut.xint1.xstore2_p.msky130_fd_pr__pfet_01v8[id] @m.xdut.xint1.xstore2_n.msky130_fd_pr__pfet_01v8[id]
+save @m.xdut.xint2.xstore1_p.msky130_fd_pr__pfet_01v8[id] @m.xdut.xint2.xstore1_n.msky130_fd_pr__pfet_01v8[id] @m.xdut.xint2.xstore2_p.msky130_fd_pr__pfet_01v8[id] @m.xdut.xint2.xstore2_n.msky130_fd_pr__pfet_01v8[id]
+save @m.xdut.xint3.xstore1_p.msky130_fd_pr__pfet_01v8[id] @m.xdut.xint3.xstore1_n.msky130_fd_pr__pfet_01v8[id] @m.xdut.xint3.xstore2_p.msky130_fd_pr__pfet_01v8[id] @m.xdut.xint3.xstore2_n.msky130_fd_pr__pfet_01v8[id]
+save @m.xdut.xint4.xstore1_p.msky130_fd_pr__pfet_01v8[id] @m.xdut.xint4.xstore1_n.msky130_fd_pr__pfet_01v8[id] @m.xdut.xint4.xstore2_p.msky130_fd_pr__pfet_01v8[id] @m.xdut.xint4.xstore2_n.msky130_fd_pr__pfet_01v8[id]
+save @m.xdut.xint5.xstore1_p.msky130_fd_pr__pfet_01v8[id] @m.xdut.xint5.xstore1_n.msky130_fd_pr__pfet_01v8[id] @m.xdut.xint5.xstore2_p.msky130_fd_pr__pfet_01v8[id] @m.xdut.xint5.xstore2_n.msky130_fd_pr__pfet_01v8[id]
+tran 1n 35u
 let idiff = (i(voutp) - i(voutn)) * 1e9
 
 * untrimmed: clocks 90 to 99 after reset release, end of the held phase
@@ -42,11 +47,65 @@ while n < 10
 end
 echo "offset_before_na = $&before"
 
-* trimmed: clocks 155 to 159, outputs back on the pins
+* storage currents at the end of the wait, clock 99, for bias_error_pct
+* si_int1 to si_int5, devices 1 and 2, sides p and n
+let stored = vector(20)
+
+meas tran stored0 find @m.xdut.xint1.xstore1_p.msky130_fd_pr__pfet_01v8[id] at=23.89u
+let stored[0] = stored0
+meas tran stored1 find @m.xdut.xint1.xstore1_n.msky130_fd_pr__pfet_01v8[id] at=23.89u
+let stored[1] = stored1
+meas tran stored2 find @m.xdut.xint1.xstore2_p.msky130_fd_pr__pfet_01v8[id] at=23.89u
+let stored[2] = stored2
+meas tran stored3 find @m.xdut.xint1.xstore2_n.msky130_fd_pr__pfet_01v8[id] at=23.89u
+let stored[3] = stored3
+meas tran stored4 find @m.xdut.xint2.xstore1_p.msky130_fd_pr__pfet_01v8[id] at=23.89u
+let stored[4] = stored4
+meas tran stored5 find @m.xdut.xint2.xstore1_n.msky130_fd_pr__pfet_01v8[id] at=23.89u
+let stored[5] = stored5
+meas tran stored6 find @m.xdut.xint2.xstore2_p.msky130_fd_pr__pfet_01v8[id] at=23.89u
+let stored[6] = stored6
+meas tran stored7 find @m.xdut.xint2.xstore2_n.msky130_fd_pr__pfet_01v8[id] at=23.89u
+let stored[7] = stored7
+meas tran stored8 find @m.xdut.xint3.xstore1_p.msky130_fd_pr__pfet_01v8[id] at=23.89u
+let stored[8] = stored8
+meas tran stored9 find @m.xdut.xint3.xstore1_n.msky130_fd_pr__pfet_01v8[id] at=23.89u
+let stored[9] = stored9
+meas tran stored10 find @m.xdut.xint3.xstore2_p.msky130_fd_pr__pfet_01v8[id] at=23.89u
+let stored[10] = stored10
+meas tran stored11 find @m.xdut.xint3.xstore2_n.msky130_fd_pr__pfet_01v8[id] at=23.89u
+let stored[11] = stored11
+meas tran stored12 find @m.xdut.xint4.xstore1_p.msky130_fd_pr__pfet_01v8[id] at=23.89u
+let stored[12] = stored12
+meas tran stored13 find @m.xdut.xint4.xstore1_n.msky130_fd_pr__pfet_01v8[id] at=23.89u
+let stored[13] = stored13
+meas tran stored14 find @m.xdut.xint4.xstore2_p.msky130_fd_pr__pfet_01v8[id] at=23.89u
+let stored[14] = stored14
+meas tran stored15 find @m.xdut.xint4.xstore2_n.msky130_fd_pr__pfet_01v8[id] at=23.89u
+let stored[15] = stored15
+meas tran stored16 find @m.xdut.xint5.xstore1_p.msky130_fd_pr__pfet_01v8[id] at=23.89u
+let stored[16] = stored16
+meas tran stored17 find @m.xdut.xint5.xstore1_n.msky130_fd_pr__pfet_01v8[id] at=23.89u
+let stored[17] = stored17
+meas tran stored18 find @m.xdut.xint5.xstore2_p.msky130_fd_pr__pfet_01v8[id] at=23.89u
+let stored[18] = stored18
+meas tran stored19 find @m.xdut.xint5.xstore2_n.msky130_fd_pr__pfet_01v8[id] at=23.89u
+let stored[19] = stored19
+
+* wrdata of a short vector needs a plot of its own with an index scale
+set simplot = $curplot
+setplot new
+let index = vector(20)
+let stored = {$simplot}.stored
+setscale index
+wrdata storage_bias.dat stored
+setplot $simplot
+
+* trimmed: clocks 150 to 154, outputs back on the pins
 let after = 0
 let n = 0
 while n < 5
-  let instant = 4u + (155 + n) * 200n + 90n
+  let instant = 4u + (150 + n) * 200n + 90n
   meas tran sample find idiff at=$&instant
   let after = after + sample / 5
   let n = n + 1

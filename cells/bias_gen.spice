@@ -1,6 +1,6 @@
 * bias lines for the integrators, trim_dac and sense_load
 
-.subckt bias_gen vdd vss iref vbn vbc vbp vbpc vref vbyp idac isense
+.subckt bias_gen vdd vss iref vbn vbs vbc vbp vbpc vref vbyp idac isense
 
 * NMOS reference, 2 uA/sq at L=4
 * Every fixed sink in the cells scales from this density (W = 2 um per uA at L=4).
@@ -41,6 +41,15 @@ xlegpc vbpc vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=20.58 
 xpcdiode vbpc vbpc pcsrc vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=40.58 ps=40.58
 xpctriode pcsrc vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=4.58 ps=4.58 $ leaves about 0.2 V across the copies
 cwire_vbpc vbpc vss 30f $ wire-load estimate
+
+* short-sink reference for the CMFB refresh level, 4 uA/um at L=0.5
+* The lvt cascode holds the drain at the fold-node level, so the reference sees the
+* sinks' own drain voltage and the short-channel DIBL error drops out.
+xlegs vbs vbp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=2 ad=23.2 as=23.2 pd=80.58 ps=80.58 $ 20 uA at the vbp density
+xscasc vbs vbc sfold vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=40.58 ps=40.58 $ cells' cascode density, so sfold sits at the fold level
+xsref sfold vbs vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=5.58 ps=5.58 $ 20 uA at the sink density
+xdecap_vbs vbs vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF against the refresh kicks of five cells
+cwire_vbs vbs vss 50f $ wire-load estimate
 
 * 5 uA outputs for trim_dac and sense_load
 xidac idac vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=10.58 ps=10.58

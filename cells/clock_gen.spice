@@ -1,5 +1,5 @@
 * Two-phase nonoverlapping clock generator with early phases
-.subckt clock_gen vdd vss clk clkd p1 p1b p2 p2b p1e p1eb p2e p2eb
+.subckt clock_gen vdd vss clk clkd p1 p1b p2 p2b p1e p1eb p2e p2eb pse pseb
 
 * input buffer
 Xin1n ckb clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small load on the 1 kohm source
@@ -83,6 +83,14 @@ Xem2p e2m e2n vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=
 Xeb2n p2eb e2m vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 ns edge into 300 fF
 Xeb2p p2eb e2m vdd vdd sky130_fd_pr__pfet_01v8 w=5.0 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
+* CMFB sense enable, high while either pass switch is closed
+Xsnpa sen_m p1e vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ series pair
+Xsnpb pseb p2e sen_m vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xsnna pseb p1e vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 ns edge into 100 fF
+Xsnnb pseb p2e vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xsin pse pseb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 ns edge into 100 fF
+Xsip pse pseb vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+
 * logic clock, rises with p1
 Xck1n clkdn a1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xck1p clkdn a1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -98,4 +106,6 @@ Cw_p1e p1e vss 10f $ wire-load estimate
 Cw_p1eb p1eb vss 10f $ wire-load estimate
 Cw_p2e p2e vss 10f $ wire-load estimate
 Cw_p2eb p2eb vss 10f $ wire-load estimate
+Cw_pse pse vss 10f $ wire-load estimate
+Cw_pseb pseb vss 10f $ wire-load estimate
 .ends clock_gen

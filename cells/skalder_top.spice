@@ -2,21 +2,21 @@
 .subckt skalder_top vdd vss inp inn outp outn iref clk rst_n trim_done
 
 * bias and clocks
-xbias vdd vss iref vbn vbc vbp vbpc vref vbyp idac isense bias_gen
-xclock vdd vss clk clkd p1 p1b p2 p2b p1e p1eb p2e p2eb clock_gen
+xbias vdd vss iref vbn vbs vbc vbp vbpc vref vbyp idac isense bias_gen
+xclock vdd vss clk clkd p1 p1b p2 p2b p1e p1eb p2e p2eb pse pseb clock_gen
 
 * ladder: odd cells take inputs on p1, even cells on p2
 * Negative coefficients are crossed pairs: every branch back toward the input enters p on n.
-xint1 vdd vss inp inn x2p x2n vbn vbc vbp vbpc vref vbyp
-+ p1 p1b p1e p1eb p2 p2b p2e p2eb cmfb1 cmfb1 si_int1
-xint2 vdd vss x2p x2n inn inp x3p x3n vbn vbc vbp vbpc vref vbyp
-+ p2 p2b p2e p2eb p1 p1b p1e p1eb cmfb2 cmfb2 si_int2
-xint3 vdd vss x3p x3n x2n x2p x4p x4n vbn vbc vbp vbpc vref vbyp
-+ p1 p1b p1e p1eb p2 p2b p2e p2eb cmfb3 cmfb3 si_int3
-xint4 vdd vss x4p x4n x3n x3p x5p x5n vbn vbc vbp vbpc vref vbyp
-+ p2 p2b p2e p2eb p1 p1b p1e p1eb cmfb4 cmfb4 si_int4
-xint5 vdd vss x5p x5n x4n x4p o5p o5n vbn vbc vbp vbpc vref vbyp
-+ p1 p1b p1e p1eb p2 p2b p2e p2eb cmfb5 cmfb5 si_int5
+xint1 vdd vss inp inn x1p x1n x2p x2n vbn vbs vbc vbp vbpc vref vbyp
++ p1 p1b p1e p1eb p2 p2b p2e p2eb pse pseb cmfb1 cmfb1 si_int1
+xint2 vdd vss x2p x2n x1n x1p x3p x3n vbn vbs vbc vbp vbpc vref vbyp
++ p2 p2b p2e p2eb p1 p1b p1e p1eb pse pseb cmfb2 cmfb2 si_int2
+xint3 vdd vss x3p x3n x2n x2p x4p x4n vbn vbs vbc vbp vbpc vref vbyp
++ p1 p1b p1e p1eb p2 p2b p2e p2eb pse pseb cmfb3 cmfb3 si_int3
+xint4 vdd vss x4p x4n x3n x3p x5p x5n vbn vbs vbc vbp vbpc vref vbyp
++ p2 p2b p2e p2eb p1 p1b p1e p1eb pse pseb cmfb4 cmfb4 si_int4
+xint5 vdd vss x5p x5n x4n x4p o5p o5n vbn vbs vbc vbp vbpc vref vbyp
++ p1 p1b p1e p1eb p2 p2b p2e p2eb pse pseb cmfb5 cmfb5 si_int5
 
 * trim path: the DAC adds at si_int5's output, ahead of the switch to the sense load
 xdac vdd vss code0 code1 code2 code3 code4 code5 enable idac o5p o5n trim_dac
@@ -35,6 +35,8 @@ xio vdd vss cmp cmp_d code_d0 code_d1 code_d2 code_d3 code_d4 code_d5 enable_d c
 + code0 code1 code2 code3 code4 code5 enable enableb cal calb trim_done trim_io
 
 * wire-load estimates between blocks
+cw_x1p x1p vss 30f
+cw_x1n x1n vss 30f
 cw_x2p x2p vss 30f
 cw_x2n x2n vss 30f
 cw_x3p x3p vss 30f

@@ -125,6 +125,56 @@ class TripTest(unittest.TestCase):
             measure.trip_point(level, np.array([0, 0, 2, 1, 1]))
 
 
+def indexed_record(values, path):
+    with open(path, "w") as out:
+        for n, v in enumerate(values):
+            out.write(f"{n} {v:.12e}\n")
+
+
+class BiasTest(unittest.TestCase):
+    def test_known_deviation_and_sign(self):
+        design = [26e-6] * 4 + [17e-6] * 4
+        currents = [26e-6] * 4 + [17e-6] * 3 + [18.7e-6]
+        self.assertAlmostEqual(measure.bias_error_pct(currents, design)[0], 10.0, places=6)
+        currents[-1] = 8.5e-6
+        self.assertAlmostEqual(measure.bias_error_pct(currents, design)[0], -50.0, places=6)
+
+    def test_worst_in_both_orders(self):
+        design = [26e-6, 33e-6]
+        for currents, expected, where in (([28.6e-6, 34.65e-6], 10.0, 0), ([27.3e-6, 29.7e-6], -10.0, 1)):
+            error, worst = measure.bias_error_pct(currents, design)
+            self.assertAlmostEqual(error, expected, places=6)
+            self.assertEqual(worst, where)
+            error, worst = measure.bias_error_pct(currents[::-1], design[::-1])
+            self.assertAlmostEqual(error, expected, places=6)
+            self.assertEqual(worst, 1 - where)
+
+    def test_pmos_currents_read_negative(self):
+        self.assertAlmostEqual(measure.bias_error_pct([-13e-6], [26e-6])[0], -50.0, places=6)
+
+    def test_from_file_and_worst_cell(self):
+        currents = [26e-6] * 4 + [33e-6] * 4 + [35e-6] * 4 + [22e-6] * 3 + [24.2e-6] + [17e-6] * 4
+        with tempfile.TemporaryDirectory() as folder:
+            indexed_record(currents, os.path.join(folder, "bias.dat"))
+            out = io.StringIO()
+            with redirect_stdout(out):
+                code = measure.main(["bias", "--dir", folder, "--data", "bias.dat"])
+        self.assertEqual(code, 0)
+        figures = dict(line.split(" = ") for line in out.getvalue().splitlines())
+        self.assertAlmostEqual(float(figures["bias_error_pct"]), 10.0, places=2)
+        self.assertEqual(figures["bias_worst_cell"], "4")
+
+    def test_short_or_garbled_record_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            indexed_record([26e-6] * 19, os.path.join(folder, "short.dat"))
+            with redirect_stdout(io.StringIO()):
+                self.assertEqual(measure.main(["bias", "--dir", folder, "--data", "short.dat"]), 1)
+                self.assertEqual(measure.main(["bias", "--dir", CASES, "--data", "garbled_wrdata.dat"]), 1)
+                self.assertEqual(measure.main(["bias", "--dir", folder, "--data", "no_such_file.dat"]), 1)
+        with self.assertRaises(measure.MeasureError):
+            measure.bias_error_pct([26e-6], [0.0])
+
+
 class InputTest(unittest.TestCase):
     def test_missing_and_garbled_files_fail(self):
         for name in ("no_such_file.dat", "garbled_wrdata.dat", "backwards_wrdata.dat"):
