@@ -5,7 +5,7 @@ Vss vss 0 0
 Vck ck_src 0 PULSE(0 {vdd} 0 1n 1n 99n 200n)
 Rck ck_src clk 1k
 
-Xclk vdd vss clk clkd p1 p1b p2 p2b p1e p1eb p2e p2eb clock_gen
+Xclk vdd vss clk clkd p1 p1b p2 p2b p1e p1eb p2e p2eb pse pseb clock_gen
 
 * next-stage loads
 C1 p1 0 600f
@@ -17,6 +17,8 @@ C6 p1eb 0 300f
 C7 p2e 0 300f
 C8 p2eb 0 300f
 C9 clkd 0 50f
+C10 pse 0 100f
+C11 pseb 0 100f
 
 .control
 set num_threads=1

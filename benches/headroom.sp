@@ -4,7 +4,7 @@ si_int1 headroom, supply swept down with the input at peak
 vsup vdd 0 {vdd}
 vgnd vss 0 0
 iref vdd iref 10u
-xbias vdd vss iref vbn vbc vbp vbpc vref vbyp idac isense bias_gen
+xbias vdd vss iref vbn vbs vbc vbp vbpc vref vbyp idac isense bias_gen
 vdac idac 0 0.6
 vsense isense 0 0.6
 
@@ -17,26 +17,31 @@ rp1b vdd p1b 100
 rp1eb vdd p1eb 100
 rp2 vdd p2 100
 rp2e vdd p2e 100
+rpse vdd pse 100
+vpseb pseb 0 0
 
-* photodiode and replica means, 5.66 uA differential peak on top
-iinp vdd xp 10u
-cpd xp 0 1p
-iinn vdd xn 10u
+* photodiode and replica on the input pins
+iinp vdd inp 10u
+cpd inp 0 1p
+iinn vdd inn 10u
+
+* 5.66 uA differential peak on the fold nodes
+* The pins are steered to vbyp on p2, so the peak goes straight to xp/xn to reach device 2.
 ipkp xp 0 2.83u
 ipkn 0 xn 2.83u
 
 * cell under test, its branch into fold-node levels
-xint1 vdd vss xp xn o2p o2n vbn vbc vbp vbpc vref vbyp p1 p1b p1e p1eb p2 p2b p2e p2eb cm cm si_int1
+xint1 vdd vss inp inn xp xn o2p o2n vbn vbs vbc vbp vbpc vref vbyp
++ p1 p1b p1e p1eb p2 p2b p2e p2eb pse pseb cm cm si_int1
 vo2p o2p 0 0.25
 vo2n o2n 0 0.25
 
-* held levels: device 1 at its bias below the supply, CMFB at its settled level
-* The 1 Gohm ties only replace the charge the storage and sense caps would hold.
-vg1 vdd g1dc 1.134
-rg1p xint1.g1_p g1dc 1e9
-rg1n xint1.g1_n g1dc 1e9
-vcmdc cmdc 0 0.66
-rcm cm cmdc 1e9
+* held levels: device 1 at its bias, CMFB at its settled level
+* The 1 Gohm ties only replace the charge the storage caps would hold. The refresh
+* leaves cm at vbs plus the mean of Y less vref, and a source holds it there.
+rg1p xint1.g1_p vref 1e9
+rg1n xint1.g1_n vref 1e9
+bcm cm 0 v = v(vbs) + (v(xint1.y_p) + v(xint1.y_n)) / 2 - v(vref)
 
 .control
 set num_threads=1

@@ -1,23 +1,15 @@
-si_int1 settling, full-scale step from a neighbour branch on each phase
+si_int1 settling, full-scale step from a neighbour branch on each phase, and common-mode decay
 
-* supply and bias
-vsup vdd 0 {vdd}
-vgnd vss 0 0
+* bench copy: bias, si_int1 with photodiode and neighbour branch, si_int2 as load
+.subckt settle_copy vdd vss p1s p1bs p1es p1ebs p2s p2bs p2es p2ebs pses psebs cmstep=0
+
+* bias
 iref vdd iref 10u
-xbias vdd vss iref vbn vbc vbp vbpc vref vbyp idac isense bias_gen
+xbias vdd vss iref vbn vbs vbc vbp vbpc vref vbyp idac isense bias_gen
 vdac idac 0 0.6
 vsense isense 0 0.6
 
-* bench phases, 1 ns edges through 100 ohm
-* p2 starts high so both storage gates see Y in the first clock.
-vp1 p1s 0 pulse(0 {vdd} 2n 1n 1n 95n 200n)
-vp1b p1bs 0 pulse({vdd} 0 2n 1n 1n 95n 200n)
-vp1e p1es 0 pulse(0 {vdd} 2n 1n 1n 92.5n 200n)
-vp1eb p1ebs 0 pulse({vdd} 0 2n 1n 1n 92.5n 200n)
-vp2 p2s 0 pulse({vdd} 0 198n 1n 1n 103n 200n)
-vp2b p2bs 0 pulse(0 {vdd} 198n 1n 1n 103n 200n)
-vp2e p2es 0 pulse({vdd} 0 195.5n 1n 1n 105.5n 200n)
-vp2eb p2ebs 0 pulse(0 {vdd} 195.5n 1n 1n 105.5n 200n)
+* phases, 100 ohm each
 rp1 p1s p1 100
 rp1b p1bs p1b 100
 rp1e p1es p1e 100
@@ -26,16 +18,18 @@ rp2 p2s p2 100
 rp2b p2bs p2b 100
 rp2e p2es p2e 100
 rp2eb p2ebs p2eb 100
+rpse pses pse 100
+rpseb psebs pseb 100
 
-* photodiode and replica means
-iinp vdd xp 10u
-cpd xp 0 1p
-iinn vdd xn 10u
+* photodiode and replica on the input pins
+iinp vdd inp 10u
+cpd inp 0 1p
+iinn vdd inn 10u
 
 * neighbour branch, a copy of si_int2's (K2 = 0.2329, 7.69 uA bias a side)
 * The step is 5.66 uA differential, set while the branch is bypassed, so it reaches xp/xn at the p1 steering edge.
-idrvp dp 0 pwl(0 7.69u 910n 7.69u 911n 10.52u)
-idrvn dn 0 pwl(0 7.69u 910n 7.69u 911n 4.86u)
+idrvp dp 0 pwl(0 7.69u 1310n 7.69u 1311n 10.52u)
+idrvn dn 0 pwl(0 7.69u 1310n 7.69u 1311n 4.86u)
 xdiop dp dp vdd vdd sky130_fd_pr__pfet_01v8 w=30.74 l=2 ad=8.915 as=8.915 pd=31.32 ps=31.32
 xcpyp bcp dp vdd vdd sky130_fd_pr__pfet_01v8 w=30.74 l=2 ad=8.915 as=8.915 pd=31.32 ps=31.32
 xcasp bop vbpc bcp vdd sky130_fd_pr__pfet_01v8 w=30.74 l=0.5 ad=8.915 as=8.915 pd=31.32 ps=31.32
@@ -49,67 +43,126 @@ xsnkn bon vbn vss vss sky130_fd_pr__nfet_01v8 w=15.37 l=4 ad=4.457 as=4.457 pd=1
 xstrn bon p2b xn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58
 xbypn bon p1b vbyp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58
 
+* common-mode step into both fold nodes, steered like the neighbour branch
+* It rises in the gap before the second clock's p1.
+icmp vdd cmp pwl(0 0 199n 0 200n {cmstep})
+xcmstrp cmp p2b xp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58
+xcmbypp cmp p1b vbyp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58
+icmn vdd cmn pwl(0 0 199n 0 200n {cmstep})
+xcmstrn cmn p2b xn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58
+xcmbypn cmn p1b vbyp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58
+
 * cell under test
-xint1 vdd vss xp xn o2p o2n vbn vbc vbp vbpc vref vbyp p1 p1b p1e p1eb p2 p2b p2e p2eb cm1 cm1 si_int1
+xint1 vdd vss inp inn xp xn o2p o2n vbn vbs vbc vbp vbpc vref vbyp
++ p1 p1b p1e p1eb p2 p2b p2e p2eb pse pseb cm1 cm1 si_int1
 
 * next stage, si_int2 on the opposite phases, its own branches into fold-node levels
-xint2 vdd vss o2p o2n o1p o1n o3p o3n vbn vbc vbp vbpc vref vbyp p2 p2b p2e p2eb p1 p1b p1e p1eb cm2 cm2 si_int2
+xint2 vdd vss o2p o2n o1p o1n o3p o3n vbn vbs vbc vbp vbpc vref vbyp
++ p2 p2b p2e p2eb p1 p1b p1e p1eb pse pseb cm2 cm2 si_int2
 vo1p o1p 0 0.25
 vo1n o1n 0 0.25
 vo3p o3p 0 0.25
 vo3n o3n 0 0.25
 
-.ic v(cm1)=0.66 v(cm2)=0.66
+* CMFB start at vbs
+* The 1 Gohm ties set the operating point with the sense caps near their settled charge,
+* which shortens the slow refresh tail of the start-up. They act only over milliseconds.
+rcm1 cm1 vbs 1e9
+rcm2 cm2 vbs 1e9
+.ends
+
+* supply
+vsup vdd 0 {vdd}
+vgnd vss 0 0
+
+* bench phases, 1 ns edges
+* p1e and p2e both start high, so both storage devices are diode-connected at the operating point.
+vp1 p1s 0 pulse(0 {vdd} 2n 1n 1n 95n 200n)
+vp1b p1bs 0 pulse({vdd} 0 2n 1n 1n 95n 200n)
+vp1e p1es 0 pulse({vdd} 0 95.5n 1n 1n 105.5n 200n)
+vp1eb p1ebs 0 pulse(0 {vdd} 95.5n 1n 1n 105.5n 200n)
+vp2 p2s 0 pulse({vdd} 0 198n 1n 1n 103n 200n)
+vp2b p2bs 0 pulse(0 {vdd} 198n 1n 1n 103n 200n)
+vp2e p2es 0 pulse({vdd} 0 195.5n 1n 1n 105.5n 200n)
+vp2eb p2ebs 0 pulse(0 {vdd} 195.5n 1n 1n 105.5n 200n)
+vpse pses 0 pulse({vdd} 0 195.5n 1n 1n 5.5n 100n)
+vpseb psebs 0 pulse(0 {vdd} 195.5n 1n 1n 5.5n 100n)
+
+* reference copy, and a copy with a 2 uA common-mode step
+* We take the common-mode response as the difference of the two, because the slow
+* refresh tail of the start-up would otherwise swamp it.
+xref vdd vss p1s p1bs p1es p1ebs p2s p2bs p2es p2ebs pses psebs settle_copy cmstep=0
+xcm vdd vss p1s p1bs p1es p1ebs p2s p2bs p2es p2ebs pses psebs settle_copy cmstep=2u
 
 .control
 set num_threads=1
-save @m.xint1.xstore1_p.msky130_fd_pr__pfet_01v8[id] @m.xint1.xstore1_n.msky130_fd_pr__pfet_01v8[id] @m.xint1.xstore2_p.msky130_fd_pr__pfet_01v8[id] @m.xint1.xstore2_n.msky130_fd_pr__pfet_01v8[id] i(vsup)
-tran 0.05n 1.2u 0 0.05n
-let m1p = @m.xint1.xstore1_p.msky130_fd_pr__pfet_01v8[id]
-let m1n = @m.xint1.xstore1_n.msky130_fd_pr__pfet_01v8[id]
-let m2p = @m.xint1.xstore2_p.msky130_fd_pr__pfet_01v8[id]
-let m2n = @m.xint1.xstore2_n.msky130_fd_pr__pfet_01v8[id]
+save @m.xref.xint1.xstore1_p.msky130_fd_pr__pfet_01v8[id] @m.xref.xint1.xstore1_n.msky130_fd_pr__pfet_01v8[id] @m.xref.xint1.xstore2_p.msky130_fd_pr__pfet_01v8[id] @m.xref.xint1.xstore2_n.msky130_fd_pr__pfet_01v8[id] @m.xcm.xint1.xstore1_p.msky130_fd_pr__pfet_01v8[id] @m.xcm.xint1.xstore1_n.msky130_fd_pr__pfet_01v8[id] i(vsup)
+tran 0.05n 1.6u 0 0.05n
+let m1p = @m.xref.xint1.xstore1_p.msky130_fd_pr__pfet_01v8[id]
+let m1n = @m.xref.xint1.xstore1_n.msky130_fd_pr__pfet_01v8[id]
+let m2p = @m.xref.xint1.xstore2_p.msky130_fd_pr__pfet_01v8[id]
+let m2n = @m.xref.xint1.xstore2_n.msky130_fd_pr__pfet_01v8[id]
 
-* phase a: device 1 from the p1 edge (1003 ns) to p1e falling (1095.5 ns)
-meas tran a_p_start find m1p at=1000n
-meas tran a_p_final find m1p at=1095n
-meas tran a_n_start find m1n at=1000n
-meas tran a_n_final find m1n at=1095n
+* phase a: device 1 from the p1 edge (1403 ns) to p1e falling (1495.5 ns)
+meas tran a_p_start find m1p at=1400n
+meas tran a_p_final find m1p at=1495n
+meas tran a_n_start find m1n at=1400n
+meas tran a_n_final find m1n at=1495n
 let erra_p = abs(m1p - a_p_final) / abs(a_p_final - a_p_start)
 let erra_n = abs(m1n - a_n_final) / abs(a_n_final - a_n_start)
-meas tran ta_p when erra_p=1e-3 fall=last from=1003n to=1095n
-meas tran ta_n when erra_n=1e-3 fall=last from=1003n to=1095n
+meas tran ta_p when erra_p=1e-3 fall=last from=1403n to=1495n
+meas tran ta_n when erra_n=1e-3 fall=last from=1403n to=1495n
 
-* phase b: device 2 from the p2 edge (1103 ns) to p2e falling (1195.5 ns)
-meas tran b_p_start find m2p at=1100n
-meas tran b_p_final find m2p at=1195n
-meas tran b_n_start find m2n at=1100n
-meas tran b_n_final find m2n at=1195n
+* phase b: device 2 from the p2 edge (1503 ns) to p2e falling (1595.5 ns)
+meas tran b_p_start find m2p at=1500n
+meas tran b_p_final find m2p at=1595n
+meas tran b_n_start find m2n at=1500n
+meas tran b_n_final find m2n at=1595n
 let errb_p = abs(m2p - b_p_final) / abs(b_p_final - b_p_start)
 let errb_n = abs(m2n - b_n_final) / abs(b_n_final - b_n_start)
-meas tran tb_p when errb_p=1e-3 fall=last from=1103n to=1195n
-meas tran tb_n when errb_n=1e-3 fall=last from=1103n to=1195n
+meas tran tb_p when errb_p=1e-3 fall=last from=1503n to=1595n
+meas tran tb_n when errb_n=1e-3 fall=last from=1503n to=1595n
 
-let settle_a = max(ta_p, ta_n) - 1003n
-let settle_b = max(tb_p, tb_n) - 1103n
-let settle = max(settle_a, settle_b) * 1e9
+let settle_a = (max(ta_p, ta_n) - 1403n) * 1e9
+let settle_b = (max(tb_p, tb_n) - 1503n) * 1e9
+let settle = max(settle_a, settle_b)
 
 * differential part alone, for comparison
 let dif1 = m1p - m1n
 let dif2 = m2p - m2n
-meas tran da_start find dif1 at=1000n
-meas tran da_final find dif1 at=1095n
-meas tran db_start find dif2 at=1100n
-meas tran db_final find dif2 at=1195n
+meas tran da_start find dif1 at=1400n
+meas tran da_final find dif1 at=1495n
+meas tran db_start find dif2 at=1500n
+meas tran db_final find dif2 at=1595n
 let errda = abs(dif1 - da_final) / abs(da_final - da_start)
 let errdb = abs(dif2 - db_final) / abs(db_final - db_start)
-meas tran tda when errda=1e-3 fall=last from=1003n to=1095n
-meas tran tdb when errdb=1e-3 fall=last from=1103n to=1195n
-let settle_diff = max(tda - 1003n, tdb - 1103n) * 1e9
+meas tran tda when errda=1e-3 fall=last from=1403n to=1495n
+meas tran tdb when errdb=1e-3 fall=last from=1503n to=1595n
+let settle_diff = max(tda - 1403n, tdb - 1503n) * 1e9
 echo "settle_diff_ns = $&settle_diff"
 echo "phase_a_ns = $&settle_a"
 echo "phase_b_ns = $&settle_b"
 echo "settle_ns = $&settle"
-meas tran isup avg i(vsup) from=800n to=1000n
+meas tran isup avg i(vsup) from=1200n to=1400n
+
+* common-mode response, device 1 at the end of p1, before the differential step arrives
+* The ratio of successive clock-to-clock changes equals e[n+1]/e[n] of a decaying error
+* and needs no final value, which the refresh tail would take many clocks to reach.
+let cmresp = (@m.xcm.xint1.xstore1_p.msky130_fd_pr__pfet_01v8[id] + @m.xcm.xint1.xstore1_n.msky130_fd_pr__pfet_01v8[id] - m1p - m1n) / 2
+meas tran cm_0 find cmresp at=295n
+meas tran cm_1 find cmresp at=495n
+meas tran cm_2 find cmresp at=695n
+meas tran cm_3 find cmresp at=895n
+meas tran cm_4 find cmresp at=1095n
+meas tran cm_5 find cmresp at=1295n
+let cm_ratio_1 = abs((cm_2 - cm_1) / (cm_1 - cm_0))
+let cm_ratio_2 = abs((cm_3 - cm_2) / (cm_2 - cm_1))
+let cm_ratio_3 = abs((cm_4 - cm_3) / (cm_3 - cm_2))
+let cm_ratio_4 = abs((cm_5 - cm_4) / (cm_4 - cm_3))
+* one figure a clock, each judged against the row
+echo "cm_decay = $&cm_ratio_1"
+echo "cm_decay = $&cm_ratio_2"
+echo "cm_decay = $&cm_ratio_3"
+echo "cm_decay = $&cm_ratio_4"
 .endc
 .end

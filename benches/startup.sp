@@ -1,13 +1,13 @@
 Skalder startup: supply ramp, reset release, offset trim with the input at zero
 .include $ROOT/cells/skalder_top.spice
 
-* supply ramps over 2 us, reset released at 4 us (clock 0 of the trim)
-vdd vdd 0 pwl(0 0 2u {vdd})
-vbench vbench 0 pwl(0 0 2u {vdd})
+* supply ramps over 1 us, reset released at 1.55 us, clock 0 of the trim at 1.6 us
+vdd vdd 0 pwl(0 0 1u {vdd})
+vbench vbench 0 pwl(0 0 1u {vdd})
 vclk clk_src 0 pulse(0 {vdd} 0 1n 1n 99n 200n)
 rclk clk_src clk 1k
 iref vbench iref 10u
-vrst rst_src 0 pwl(0 0 3.95u 0 3.951u {vdd})
+vrst rst_src 0 pwl(0 0 1.55u 0 1.551u {vdd})
 rrst rst_src rst_n 1k
 
 * photodiode at its mean, replica
@@ -33,63 +33,64 @@ save @m.xdut.xint2.xstore1_p.msky130_fd_pr__pfet_01v8[id] @m.xdut.xint2.xstore1_
 save @m.xdut.xint3.xstore1_p.msky130_fd_pr__pfet_01v8[id] @m.xdut.xint3.xstore1_n.msky130_fd_pr__pfet_01v8[id] @m.xdut.xint3.xstore2_p.msky130_fd_pr__pfet_01v8[id] @m.xdut.xint3.xstore2_n.msky130_fd_pr__pfet_01v8[id]
 save @m.xdut.xint4.xstore1_p.msky130_fd_pr__pfet_01v8[id] @m.xdut.xint4.xstore1_n.msky130_fd_pr__pfet_01v8[id] @m.xdut.xint4.xstore2_p.msky130_fd_pr__pfet_01v8[id] @m.xdut.xint4.xstore2_n.msky130_fd_pr__pfet_01v8[id]
 save @m.xdut.xint5.xstore1_p.msky130_fd_pr__pfet_01v8[id] @m.xdut.xint5.xstore1_n.msky130_fd_pr__pfet_01v8[id] @m.xdut.xint5.xstore2_p.msky130_fd_pr__pfet_01v8[id] @m.xdut.xint5.xstore2_n.msky130_fd_pr__pfet_01v8[id]
-tran 1n 35u
+tran 1n 32.5u
+let start = 1.6u
 let idiff = (i(voutp) - i(voutn)) * 1e9
 
 * untrimmed: clocks 90 to 99 after reset release, end of the held phase
 let before = 0
 let n = 0
 while n < 10
-  let instant = 4u + (90 + n) * 200n + 90n
+  let instant = start + (90 + n) * 200n + 90n
   meas tran sample find idiff at=$&instant
   let before = before + sample / 10
   let n = n + 1
 end
 echo "offset_before_na = $&before"
 
-* storage currents at the end of the wait, clock 99, for bias_error_pct
+* storage currents at the end of the wait, clock 99 (21.49 us), for bias_error_pct
 * si_int1 to si_int5, devices 1 and 2, sides p and n
 let stored = vector(20)
 
-meas tran stored0 find @m.xdut.xint1.xstore1_p.msky130_fd_pr__pfet_01v8[id] at=23.89u
+meas tran stored0 find @m.xdut.xint1.xstore1_p.msky130_fd_pr__pfet_01v8[id] at=21.49u
 let stored[0] = stored0
-meas tran stored1 find @m.xdut.xint1.xstore1_n.msky130_fd_pr__pfet_01v8[id] at=23.89u
+meas tran stored1 find @m.xdut.xint1.xstore1_n.msky130_fd_pr__pfet_01v8[id] at=21.49u
 let stored[1] = stored1
-meas tran stored2 find @m.xdut.xint1.xstore2_p.msky130_fd_pr__pfet_01v8[id] at=23.89u
+meas tran stored2 find @m.xdut.xint1.xstore2_p.msky130_fd_pr__pfet_01v8[id] at=21.49u
 let stored[2] = stored2
-meas tran stored3 find @m.xdut.xint1.xstore2_n.msky130_fd_pr__pfet_01v8[id] at=23.89u
+meas tran stored3 find @m.xdut.xint1.xstore2_n.msky130_fd_pr__pfet_01v8[id] at=21.49u
 let stored[3] = stored3
-meas tran stored4 find @m.xdut.xint2.xstore1_p.msky130_fd_pr__pfet_01v8[id] at=23.89u
+meas tran stored4 find @m.xdut.xint2.xstore1_p.msky130_fd_pr__pfet_01v8[id] at=21.49u
 let stored[4] = stored4
-meas tran stored5 find @m.xdut.xint2.xstore1_n.msky130_fd_pr__pfet_01v8[id] at=23.89u
+meas tran stored5 find @m.xdut.xint2.xstore1_n.msky130_fd_pr__pfet_01v8[id] at=21.49u
 let stored[5] = stored5
-meas tran stored6 find @m.xdut.xint2.xstore2_p.msky130_fd_pr__pfet_01v8[id] at=23.89u
+meas tran stored6 find @m.xdut.xint2.xstore2_p.msky130_fd_pr__pfet_01v8[id] at=21.49u
 let stored[6] = stored6
-meas tran stored7 find @m.xdut.xint2.xstore2_n.msky130_fd_pr__pfet_01v8[id] at=23.89u
+meas tran stored7 find @m.xdut.xint2.xstore2_n.msky130_fd_pr__pfet_01v8[id] at=21.49u
 let stored[7] = stored7
-meas tran stored8 find @m.xdut.xint3.xstore1_p.msky130_fd_pr__pfet_01v8[id] at=23.89u
+meas tran stored8 find @m.xdut.xint3.xstore1_p.msky130_fd_pr__pfet_01v8[id] at=21.49u
 let stored[8] = stored8
-meas tran stored9 find @m.xdut.xint3.xstore1_n.msky130_fd_pr__pfet_01v8[id] at=23.89u
+meas tran stored9 find @m.xdut.xint3.xstore1_n.msky130_fd_pr__pfet_01v8[id] at=21.49u
 let stored[9] = stored9
-meas tran stored10 find @m.xdut.xint3.xstore2_p.msky130_fd_pr__pfet_01v8[id] at=23.89u
+meas tran stored10 find @m.xdut.xint3.xstore2_p.msky130_fd_pr__pfet_01v8[id] at=21.49u
 let stored[10] = stored10
-meas tran stored11 find @m.xdut.xint3.xstore2_n.msky130_fd_pr__pfet_01v8[id] at=23.89u
+meas tran stored11 find @m.xdut.xint3.xstore2_n.msky130_fd_pr__pfet_01v8[id] at=21.49u
 let stored[11] = stored11
-meas tran stored12 find @m.xdut.xint4.xstore1_p.msky130_fd_pr__pfet_01v8[id] at=23.89u
+meas tran stored12 find @m.xdut.xint4.xstore1_p.msky130_fd_pr__pfet_01v8[id] at=21.49u
 let stored[12] = stored12
-meas tran stored13 find @m.xdut.xint4.xstore1_n.msky130_fd_pr__pfet_01v8[id] at=23.89u
+meas tran stored13 find @m.xdut.xint4.xstore1_n.msky130_fd_pr__pfet_01v8[id] at=21.49u
 let stored[13] = stored13
-meas tran stored14 find @m.xdut.xint4.xstore2_p.msky130_fd_pr__pfet_01v8[id] at=23.89u
+meas tran stored14 find @m.xdut.xint4.xstore2_p.msky130_fd_pr__pfet_01v8[id] at=21.49u
 let stored[14] = stored14
-meas tran stored15 find @m.xdut.xint4.xstore2_n.msky130_fd_pr__pfet_01v8[id] at=23.89u
+meas tran stored15 find @m.xdut.xint4.xstore2_n.msky130_fd_pr__pfet_01v8[id] at=21.49u
 let stored[15] = stored15
-meas tran stored16 find @m.xdut.xint5.xstore1_p.msky130_fd_pr__pfet_01v8[id] at=23.89u
+meas tran stored16 find @m.xdut.xint5.xstore1_p.msky130_fd_pr__pfet_01v8[id] at=21.49u
 let stored[16] = stored16
-meas tran stored17 find @m.xdut.xint5.xstore1_n.msky130_fd_pr__pfet_01v8[id] at=23.89u
+meas tran stored17 find @m.xdut.xint5.xstore1_n.msky130_fd_pr__pfet_01v8[id] at=21.49u
 let stored[17] = stored17
-meas tran stored18 find @m.xdut.xint5.xstore2_p.msky130_fd_pr__pfet_01v8[id] at=23.89u
+meas tran stored18 find @m.xdut.xint5.xstore2_p.msky130_fd_pr__pfet_01v8[id] at=21.49u
 let stored[18] = stored18
-meas tran stored19 find @m.xdut.xint5.xstore2_n.msky130_fd_pr__pfet_01v8[id] at=23.89u
+meas tran stored19 find @m.xdut.xint5.xstore2_n.msky130_fd_pr__pfet_01v8[id] at=21.49u
 let stored[19] = stored19
 
 * wrdata of a short vector needs a plot of its own with an index scale
@@ -105,7 +106,7 @@ setplot $simplot
 let after = 0
 let n = 0
 while n < 5
-  let instant = 4u + (150 + n) * 200n + 90n
+  let instant = start + (150 + n) * 200n + 90n
   meas tran sample find idiff at=$&instant
   let after = after + sample / 5
   let n = n + 1
@@ -113,7 +114,8 @@ end
 echo "offset_after_na = $&after"
 
 meas tran done_at when v(trim_done)=0.9 rise=1
-let clocks = (done_at - 4u) / 200n
+let clocks = (done_at - start) / 200n
 echo "trim_clocks = $&clocks"
+rusage time
 .endc
 .end

@@ -21,5 +21,6 @@ meas tran idd avg i(vdd) from=15u to=25u
 meas tran vsupply avg v(vdd) from=15u to=25u
 let power = -idd * vsupply * 1e3
 echo "power_mw = $&power"
+rusage time
 .endc
 .end

@@ -16,5 +16,6 @@ save i(voutp) i(voutn)
 tran 1n 20.2u
 let idiff = i(voutp) - i(voutn)
 wrdata two_tone.dat idiff
+rusage time
 .endc
 .end

@@ -2,10 +2,13 @@ Design review findings
 ======================
 
 The plan was reviewed before design by reviewers who saw only the
-requirements and the plan. Each finding below has its failing case, its
-severity, the fix that the plan now carries, and the test or run of this
-project that covers it. Where the part that covers it is not built yet, the
-row of ``signoff/pending`` that keeps it open is named instead.
+requirements and the plan (findings 1 to 13). The first whole-circuit join
+was then read and one deck of it run (14 to 19), and the changed plan was
+reviewed again (20 to 24, and the two cases A and B of a second reading).
+Each finding below has its failing case, its severity, the fix, and the test
+or run of this project that covers it. Where the part that covers it is not
+built yet, the row of ``signoff/pending`` that keeps it open is named
+instead.
 
 .. list-table::
    :header-rows: 1
@@ -108,3 +111,102 @@ row of ``signoff/pending`` that keeps it open is named instead.
      - minor
      - CPU a clock recorded for every bench.
      - ``doc/speed.rst``.
+   * - 14
+     - The ladder's common mode latched: first storage devices at 1 to
+       7 uA, second at 28 to 57 uA, against 17 to 35 uA, because every
+       crossed pair is +K for the common mode and the CMFB corrected about
+       0.15 a phase.
+     - serious
+     - The whole fold-node sink of each cell is one short device on the
+       CMFB line (a correction near 1.5 a phase), the refresh level comes
+       from a short-device reference (vbs), and the input means are
+       steered with their currents.
+     - Own row ``bias_hold`` (startup's bias_error_pct, every corner);
+       the settle bench's cm_decay; cmfb_loop. The failures note
+       "Common mode of the ladder" gives the 40-clock run.
+   * - 15
+     - The headroom figure measures the supply sensitivity of the bias
+       lines: 7.1 mV at 1.8 V and 6.7 mV at 1.62 V.
+     - serious
+     - The knee of the copied signal at the cell's in-ladder peaks.
+     - Not built yet: pending row ``headroom-knee``.
+   * - 16
+     - The sense path's offset (diode load and StrongARM, 100 to 230 nA
+       under mismatch) cannot be sized below 30 nA.
+     - serious
+     - Two searches, sense inputs direct and crossed, codes combined.
+     - Not built yet: pending rows ``skalder:spec:comparator_offset_mismatch``
+       and ``double-search``.
+   * - 17
+     - CI simulated about 2,800 whole-circuit clocks at reltol 1e-4 and
+       took 64 to 174 minutes.
+     - serious
+     - reltol 1e-3 with its effect on the figures measured, the startup
+       record cut to the clocks it reads, and the planted si_int3 fault
+       aimed at a 4-clock cell bench instead of the whole-circuit tone.
+     - ``doc/speed.rst`` with the wall time of ``.ci/run``.
+   * - 18
+     - bias_gen's PMOS booster is positive feedback of gain 0.75, so each
+       mirror error is multiplied by four.
+     - minor
+     - A plain mirror with gain, or every bias line within 10 % over
+       corners and mismatch.
+     - Not built yet: pending row ``bias-gen-booster``.
+   * - 19
+     - The integrator cells were written by a script, with the reasons
+       for sizes on side p only.
+     - minor
+     - Hand-written cells; ``model/size_integrators.py`` prints the sizing
+       table and writes no netlist.
+     - The cells themselves and the script's table.
+   * - 20
+     - Bias sinks left on the fold node while their currents are steered
+       away are integrated (10 uA a phase in si_int1 from the input means).
+     - serious
+     - Every sink that cancels a steered current sits on the source side
+       of its steering pair: branch biases at the copies, the input means
+       on the pins of si_int1.
+     - Own row ``bias_hold``.
+   * - 21
+     - Half of the fold-node sink under CMFB control cannot give a
+       correction of 1.5 a phase.
+     - serious
+     - The whole sink under CMFB control as a short device.
+     - Own row ``bias_hold``; cm_decay in the settle bench.
+   * - 22
+     - With both pass switches open, the CMFB loop through Y has about
+       17 degrees of margin and rings in the gaps.
+     - serious
+     - A series switch in each sense path, open with the pass switches
+       (pse from clock_gen).
+     - cmfb_loop, sampling and gap states (row
+       ``cmfb_phase_margin``).
+   * - 23
+     - A plain mean of the two search codes cancels the half-step shift
+       and leaves -80 to 0 nA.
+     - serious
+     - Final code (c1 + c2 + 1)/2 in half units, with a half unit in the
+       DAC.
+     - Not built yet: pending row ``double-search``.
+   * - 24
+     - The comparator bench's single trip point is the raw sense offset,
+       so it fails once the offset is cancelled in the search.
+     - serious
+     - The bench ramps direct and crossed and reports the mean trip
+       point.
+     - Not built yet: pending row ``double-search``.
+   * - A
+     - Bias sinks stay on the fold node while their currents are steered
+       away, so bias is integrated (second reading of the plan).
+     - serious
+     - As finding 20.
+     - Own row ``bias_hold``.
+   * - B
+     - Whether outp and outn carry the signal for the whole clock or for
+       one phase was not defined.
+     - minor
+     - si_int5's output copies stay on the pins in both phases (they are
+       not steered). The output is valid from the end of p2, when device 2
+       of si_int5 has settled, through p1, and every bench reads it at the
+       end of p1. The README states this interval.
+     - tone_100k and startup read at the end of p1 of each clock.

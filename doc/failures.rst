@@ -51,9 +51,75 @@ moved the gain error from -21.7 dB to +4.26 dB, with -17.2 dBc of THD and
 1.61 mW (run tone_100k at tt on that copy). So the differencing input was
 the main cause, and the ladder now integrates. The remaining +4.3 dB and the
 strong harmonics point at a cell that leaves its bias or clips at full
-scale. The change is not yet in the committed cells, because the sign-off
-run that checks it did not fit into the time left. The next attempt puts it
-in the cells and measures each cell's stored current in the joined circuit.
+scale. It went into the cells with attempt 3, after each cell's stored
+current was read in the joined circuit.
+
+Whole-circuit gain at 100 kHz, attempt 3
+----------------------------------------
+
+Attempt 2's steered input went into the cells together with the
+common-mode repair below, and the gain error fell to +2.62 dB, with THD at
+-51.4 dBc and 1.69 mW (run tone_100k at tt on commit 4dc3898). Every storage
+device now holds its bias, so the signal no longer clips. The remaining
+error is a state that grows by itself. An isolated si_int3 with no input
+multiplies its stored difference current by 1.0275 a clock at tt (1.0295 at
+ss, 1.016 at ff), and in ``model/ladder_design.py`` a state gain of 1.027 in
+every cell gives +2.54 dB at 100 kHz. Shrinking the pass switches from 4 um
+to 1 um took the growth to 1.0038, and an NMOS-only switch gave 1.033, so it
+is the charge that the NMOS half of each pass switch leaves on the held gate.
+Its signal-dependent part raises a stored deviation instead of lowering it.
+
+The fix is a dummy switch on the gate side of every pass switch, driven by
+the inverted phase, at 0.65 of the switch width (2.6 um). The isolated cell
+then reads 1.0002 at tt, 1.0003 at ss and 0.9943 at ff, and tone_100k is
+rerun as attempt 4.
+
+Whole-circuit gain at 100 kHz, attempt 4
+----------------------------------------
+
+With the dummies of attempt 3 in every cell the gain error went from
++2.62 dB to -0.66 dB, with THD at -57.2 dBc and 1.69 mW (run tone_100k at tt
+on the working tree after commit 4dc3898, dummies at 2.6 um). In the model
+that is a state gain near 0.993 a clock, a small leak, although the isolated
+si_int3 read 1.0002. The dummy ratio was set on si_int3 alone, whose storage
+gate carries 2.5 pF, while the other cells carry 1.2 to 3.3 pF, so the
+growth of each cell is measured on its own next.
+
+Whole-circuit gain at 100 kHz, attempt 5
+----------------------------------------
+
+Alone, si_int2 to si_int4 read 1.0002 to 1.0014 a clock with the bench's
+ideal phases, and si_int1 and si_int5 read 0.712 and 0.713, their own
+termination (1 - K = 0.706) taken about 2 % short, which is the copy error of
+every branch (branch bench, -1.4 to -2.0 % at tt). A 1 uA step on si_int1's
+input pin stores 0.997 uA in the first clock, so the input path is right. In
+the model these errors give only -0.12 dB. The difference is the clock: with
+clock_gen's phases, in which each complementary phase lags by an inverter,
+si_int2 and si_int3 read 0.991 a clock, as the joined ladder does. The dummy
+ratio was therefore set again with clock_gen driving the cell: 2.0 um gives
+0.9974, 1.6 um 1.0018, and 1.8 um gives 0.9995 at tt, 0.9962 at ss and
+1.0005 at ff. The cells now carry 1.8 um dummies, and tone_100k is rerun.
+
+Common mode of the ladder
+-------------------------
+
+The first join settled with the first storage device of every cell at 1 to
+7 uA and the second at 28 to 57 uA against 17 to 35 uA each. Every crossed
+pair is +K for the common mode, and the CMFB corrected about 0.15 a phase
+because its sense capacitors drove a fifth of the fold-node sink through
+about 1.3 pF of long-device gate. The bias sinks of the input means also
+sat on the fold node on both phases and were integrated.
+
+The whole fold-node sink of each cell is now one short device (L = 0.5 at
+4 uA/um) on the CMFB line, about 0.1 pF of gate, so the correction is near
+1.5 a phase. The refresh level comes from a new reference in bias_gen at the
+sink density, whose drain an lvt cascode holds at the fold-node level. A
+series switch on each sense path opens with the pass switches, and the input
+means sit on the pins ahead of the steering pair. With the input at its
+mean, every storage device ends within 4 % of its design bias after 20
+clocks at tt (worst 22.73 against 22 uA in si_int4), and the outputs carry
+9.83 uA a side (a 40-clock run of the tone_100k circuit without the tone,
+commit 4dc3898).
 
 Comparator offset under mismatch, attempt 1
 -------------------------------------------

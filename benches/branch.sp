@@ -1,0 +1,107 @@
+si_int3 output branches, current gain against the stored current
+
+* Gain is the change of each branch current over the change of device 2 across one input clock.
+
+* supply and bias
+vsup vdd 0 {vdd}
+vgnd vss 0 0
+iref vdd iref 10u
+xbias vdd vss iref vbn vbs vbc vbp vbpc vref vbyp idac isense bias_gen
+vdac idac 0 0.6
+vsense isense 0 0.6
+
+* bench phases, 1 ns edges through 100 ohm
+* p2 starts high so both storage gates see Y in the first clock.
+vp1 p1s 0 pulse(0 {vdd} 2n 1n 1n 95n 200n)
+vp1b p1bs 0 pulse({vdd} 0 2n 1n 1n 95n 200n)
+vp1e p1es 0 pulse(0 {vdd} 2n 1n 1n 92.5n 200n)
+vp1eb p1ebs 0 pulse({vdd} 0 2n 1n 1n 92.5n 200n)
+vp2 p2s 0 pulse({vdd} 0 198n 1n 1n 103n 200n)
+vp2b p2bs 0 pulse(0 {vdd} 198n 1n 1n 103n 200n)
+vp2e p2es 0 pulse({vdd} 0 195.5n 1n 1n 105.5n 200n)
+vp2eb p2ebs 0 pulse(0 {vdd} 195.5n 1n 1n 105.5n 200n)
+rp1 p1s p1 100
+rp1b p1bs p1b 100
+rp1e p1es p1e 100
+rp1eb p1ebs p1eb 100
+rp2 p2s p2 100
+rp2b p2bs p2b 100
+rp2e p2es p2e 100
+rp2eb p2ebs p2eb 100
+
+* CMFB sense enable, p1e OR p2e: high from each early rise to the early fall
+* One pulse each half clock. In the first clock, where p2e starts high, it also drops
+* in the 96.5 to 102 ns gap; that clock is start-up only.
+vpse pses 0 pulse({vdd} 0 95.5n 1n 1n 5.5n 100n)
+vpseb psebs 0 pulse(0 {vdd} 95.5n 1n 1n 5.5n 100n)
+rpse pses pse 100
+rpseb psebs pseb 100
+
+* input: 10 uA differential for one clock, steered like a neighbour's branch
+* It is set and cleared in p2 while bypassed, so only the p1 at 603 ns stores it.
+isigp vdd sp pwl(0 0 550n 0 551n 5u 750n 5u 751n 0)
+isign vdd sn pwl(0 0 550n 0 551n -5u 750n -5u 751n 0)
+xstp sp p2b xp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58
+xbyp sp p1b vbyp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58
+xstn sn p2b xn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58
+xbyn sn p1b vbyp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58
+
+* destinations at the fold-node level
+vo2p o2p 0 0.25
+vo2n o2n 0 0.25
+vo4p o4p 0 0.25
+vo4n o4n 0 0.25
+
+* cell under test, odd phasing: input on p1, device 2 on p2
+xint vdd vss xp xn o2p o2n o4p o4n vbn vbs vbc vbp vbpc vref vbyp
++ p1 p1b p1e p1eb p2 p2b p2e p2eb pse pseb cm cm si_int3
+
+* DC levels for nodes that only capacitors hold
+* The 1 Gohm ties act only below a few hundred Hz. At the operating point they put the
+* common-mode node at the sink reference and device 1's gate on Y, so both storage
+* devices start near their bias and the common-mode loop is settled within a few clocks.
+rcm cm vbs 1e9
+rg1p xint.g1_p xint.y_p 1e9
+rg1n xint.g1_n xint.y_n 1e9
+
+.control
+set num_threads=1
+save i(vo2p) i(vo2n) i(vo4p) i(vo4n) v(cm) @m.xint.xstore2_p.msky130_fd_pr__pfet_01v8[id] @m.xint.xstore2_n.msky130_fd_pr__pfet_01v8[id]
+tran 0.2n 800n
+
+* device 2 and the branches, just before p2e opens at 595.5 ns and 795.5 ns
+* That is when si_int2 and si_int4 take the branch currents.
+* abs() takes the PMOS drain current's magnitude whatever sign the model gives it.
+let i2p = abs(@m.xint.xstore2_p.msky130_fd_pr__pfet_01v8[id])
+let i2n = abs(@m.xint.xstore2_n.msky130_fd_pr__pfet_01v8[id])
+meas tran i2p_a find i2p at=595n
+meas tran i2p_b find i2p at=795n
+meas tran i2n_a find i2n at=595n
+meas tran i2n_b find i2n at=795n
+meas tran o2p_a find i(vo2p) at=595n
+meas tran o2p_b find i(vo2p) at=795n
+meas tran o2n_a find i(vo2n) at=595n
+meas tran o2n_b find i(vo2n) at=795n
+meas tran o4p_a find i(vo4p) at=595n
+meas tran o4p_b find i(vo4p) at=795n
+meas tran o4n_a find i(vo4n) at=595n
+meas tran o4n_b find i(vo4n) at=795n
+* the common-mode loop's node, which should hardly move between the two
+meas tran cm_a find v(cm) at=595n
+meas tran cm_b find v(cm) at=795n
+
+* each branch's gain over K3, as an error in percent
+let k3 = 0.1437
+let e2p = ((o2p_b - o2p_a) / (i2p_b - i2p_a) / k3 - 1) * 100
+let e2n = ((o2n_b - o2n_a) / (i2n_b - i2n_a) / k3 - 1) * 100
+let e4p = ((o4p_b - o4p_a) / (i2p_b - i2p_a) / k3 - 1) * 100
+let e4n = ((o4n_b - o4n_a) / (i2n_b - i2n_a) / k3 - 1) * 100
+* one figure a branch, each judged against the row
+echo "branch_error_pct = $&e2p"
+echo "branch_error_pct = $&e2n"
+echo "branch_error_pct = $&e4p"
+echo "branch_error_pct = $&e4n"
+* analysis time for the log
+rusage time
+.endc
+.end
