@@ -38,8 +38,8 @@ pending:
 
 # the main job: whole circuit at typical, start-up trim and a 100 kHz tone
 main: all
-	signoff sim signoff/skalder.toml startup --corner tt
-	signoff sim signoff/skalder.toml tone_100k --corner tt
+	signoff sim signoff/skalder.toml startup --corner tt --samples 0
+	signoff sim signoff/skalder.toml tone_100k --corner tt --samples 0
 
 test: unit signoff pending
 

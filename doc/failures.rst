@@ -100,6 +100,23 @@ ratio was therefore set again with clock_gen driving the cell: 2.0 um gives
 0.9974, 1.6 um 1.0018, and 1.8 um gives 0.9995 at tt, 0.9962 at ss and
 1.0005 at ff. The cells now carry 1.8 um dummies, and tone_100k is rerun.
 
+Whole-circuit gain at 100 kHz, attempt 6
+----------------------------------------
+
+Attempt 5 read +0.38 dB at reltol 1e-3 and +0.02 dB at reltol 2e-3 with
+vntol 1e-5 (runs tone_100k at tt, 1.8 um dummies), so the figure had come to
+depend on the simulator's tolerance. On the cell, the growth at reltol 1e-5,
+1e-4 and 2e-4 is 1.0031, 1.0035 and 1.0032, and at 5e-4 and 1e-3 it is
+0.9992 and 0.9995, while a smaller chgtol moves it further off. The Newton
+tolerance on the held gates (reltol times about 0.7 V) is larger than the
+charge being balanced, so the dummy ratio of attempt 5 had been set on a
+simulation that had not converged. With reltol 1e-4 and clock_gen's phases,
+2.1 um gives 1.0003 at tt, 1.0000 at ss and 0.9999 at ff (si_int3), and
+1.0003 for si_int2 at tt. The cells carry 2.1 um dummies, and every
+sign-off simulation runs at reltol 2e-4. tone_100k at tt then reads a gain
+error of -0.009 dB, -57.7 dBc of THD and 1.68 mW, so gain_100k_typical is met
+(run tone_100k at tt on commit 760fe35).
+
 Common mode of the ladder
 -------------------------
 
@@ -121,6 +138,31 @@ clocks at tt (worst 22.73 against 22 uA in si_int4), and the outputs carry
 9.83 uA a side (a 40-clock run of the tone_100k circuit without the tone,
 commit 4dc3898).
 
+Settling at ss, -40 C
+---------------------
+
+With the new CMFB, si_int1 settled in 64.7 ns at tt and 65.7 ns at ff but
+87.8 ns at ss (settle bench on commit 4dc3898). The differential part
+settled in 64.8 ns. The refresh and share switches of sc_cmfb on the vbs side
+were 0.5 um NMOS and 1 um PMOS, and at 1.62 V and -40 C with vbs near
+0.78 V neither conducts well (1.6 uS against 142 uS at tt), so the
+common-mode node drifted with a 40 ns time constant. At 2 um and 4 um the
+cell settles in 64.5 ns at tt, 65.7 ns at ss and 65.6 ns at ff.
+
+Common-mode decay of one cell
+-----------------------------
+
+The settle bench's common-mode step decays by 0.20 in the first clock, as
+the CMFB's correction of about 2 a phase predicts, but then by 0.67 to 0.74
+a clock at tt, ss and ff against the own row's 0.5 (settle bench, commit
+760fe35). The slow mode is the refresh: a 0.1 pF refresh capacitor against
+0.2 pF of sense capacitor moves about a third of the remaining level error a
+clock. Attempt 1 is that design. Attempt 2 raised the refresh capacitors to
+0.3 pF, which gave 0.454 at tt and 0.450 at ss, but they load Y on p2 and
+settling at ss rose to 82.1 ns against the specification's 80 ns, so it was
+not kept. The row stays open. A refresh on both phases, which moves the
+level without loading Y more, is the next attempt.
+
 Comparator offset under mismatch, attempt 1
 -------------------------------------------
 
@@ -141,12 +183,18 @@ with temperature at fixed bias, so the storage capacitors sized for 60 ns at
 tt leave too little margin hot. The fix is more cascode current in si_int1
 or capacitors sized at the ff corner.
 
+After the common-mode repair si_int1 settles in 65.6 ns at ff (settle bench
+on the cells of commit 760fe35), with no resizing. The CMFB, the sinks and the
+storage gates' loads changed together, so the cause of the earlier 89.4 ns
+was not isolated.
+
 CMFB loop gain has no crossing
 ------------------------------
 
-The cmfb_loop bench prints no phase margin at tt or ss because the measured
-loop gain never crosses 0 dB in its sweep (run cmfb_loop). Either the loop
-gain is below unity at every frequency, which would also explain a weak
-common-mode hold in the joined ladder, or the probe is not yet inserted
-where the loop closes. This is the first thing to check together with the
-gain attempt above.
+The cmfb_loop bench printed no phase margin at tt or ss because the loop gain
+never reached 0 dB: the CMFB's correction was about 0.15 a phase (see
+"Common mode of the ladder"). With the whole fold-node sink under CMFB
+control the low-frequency loop gain is 5.4 to 6.9 dB, the loop crosses unity
+near 43 MHz, and the margin is 81.4 to 81.9 degrees with p1 held and 122 to
+126 degrees with p2 held at tt, ss and ff (cmfb_loop bench). In the gap the
+sense switches are open and the loop gain stays below -73 dB.

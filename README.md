@@ -24,6 +24,19 @@ output offset.
                                                                  [strongarm] --> cmp
 ```
 
+## Operation
+
+The clock (5 MHz) makes two nonoverlapping phases: p1 follows clk high and
+p2 follows clk low. si_int5's output copies stay on outp and outn in both
+phases, so the pins carry a held current. It moves while si_int5's second
+storage device samples in p2 and is valid from the end of p2 through p1, and
+every bench reads it once a clock at the end of p1 (90 ns after the rising
+edge of clk). Each pin carries a 10 uA bias plus the signal.
+
+After rst_n rises, trim_sar waits 100 clocks with the DAC units dumped,
+searches the six bits in 48 clocks with the outputs on the sense load, and
+raises trim_done at clock 148 with the outputs back on the pins.
+
 ## Results
 
 These figures come from single-bench runs at the typical corner
