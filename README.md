@@ -39,34 +39,41 @@ raises trim_done at clock 148 with the outputs back on the pins.
 
 ## Results
 
-These figures come from single-bench runs at the typical corner
-(`signoff sim signoff/skalder.toml BENCH --corner tt`, and `--corner ss` or
-`ff` where named) of the commit that adds the integrator cells. All are
-schematic figures; nothing is extracted, and the model is not built yet. The
-whole sign-off's own table is left in `build/signoff/skalder/spec/table.md`
-by `make test`.
+These figures come from single-bench runs (`signoff sim signoff/skalder.toml
+BENCH --corner C --samples 0`) on the cells of commit 765e697 at reltol 2e-4,
+except where a row names another run. All are schematic figures with
+junction areas and estimated wire loads. Nothing is extracted yet, and the
+model is not built. The whole sign-off's own table is left in
+`build/signoff/skalder/spec/table.md` by `make test`.
 
-| Row | Limit | Figure | Source | State |
-|---|---|---|---|---|
-| gain_100k_typical | -0.5 to 0.5 dB | -21.7 dB (tt) | schematic, tone_100k | unmet, in doc/failures.rst |
-| thd_100k | at most -40 dBc | -18.1 dBc (tt) | schematic, tone_100k | unmet |
-| power | at most 3.6 mW | 1.61 mW (tt) | schematic, tone_100k | met |
-| comparator_offset | -30 to 30 nA | -4.0 nA (tt), -0.03 (ss), -0.05 (ff) | schematic, comparator | met |
-| comparator_offset_mismatch | -30 to 30 nA | up to -230 nA | schematic, comparator, mismatch | unmet |
-| settle | at most 80 ns | 77.1 ns (tt), 89.4 ns (ff) | schematic, settle | unmet at ff |
-| headroom (1.8 V, ss) | at least 0 mV | 7.1 mV | schematic, headroom | met |
-| headroom_low_supply (1.62 V, ss) | at least 0 mV | 6.7 mV | schematic, headroom | met |
-| cmfb_phase_margin | at least 50 deg | no crossing | schematic, cmfb_loop | unmeasured |
-| trim_clocks | at most 200 | 147.1 (every corner) | schematic, startup | met |
-| offset_trimmed | -100 to 100 nA | -1.0 to 31.6 nA over the corners | schematic, startup | met |
-| offset_trimmed_mismatch | -100 to 100 nA | -669 to +318 nA, 8 samples | schematic, startup | unmet |
-| rejection_1m | at least 40 dB | 39.2 to 39.7 dB | schematic, two_tone | unmet |
+| Row | Limit | tt | ss | ff | State |
+|---|---|---|---|---|---|
+| gain_100k_typical | -0.5 to 0.5 dB | -0.009 dB | | | met |
+| gain_100k | -0.5 to 0.5 dB | -0.009 dB | +0.080 dB | -0.108 dB | met |
+| rejection_1m | at least 40 dB | 62.4 dB | 62.7 dB | 62.2 dB | met |
+| thd_100k | at most -40 dBc | -57.7 dBc | -53.5 dBc | -60.0 dBc | met |
+| power | at most 3.6 mW | 1.68 mW | | | met |
+| offset_trimmed | -100 to 100 nA | 39.3 nA (1) | 35.4 nA | 42.6 nA | met |
+| offset_trimmed_mismatch | -100 to 100 nA, 8 samples | -370 to +218 nA (1) | | | open |
+| trim_clocks | at most 200 | 147.1 | 147.1 | 147.1 | met |
+| comparator_offset | -30 to 30 nA | -10.0 nA | -0.03 nA | -0.05 nA | met |
+| comparator_offset_mismatch | -30 to 30 nA, 20 samples | up to -230 nA (2) | | | open |
+| settle | at most 80 ns | 64.5 ns | 65.7 ns | 65.6 ns | met (schematic) |
+| cmfb_phase_margin | at least 50 deg | 81.9 deg | 82.2 deg | 81.6 deg | met (schematic) |
+| headroom (1.8 V) | at least 0 mV | | 12.1 mV | | met |
+| headroom_low_supply (1.62 V, own) | at least 0 mV | | 11.1 mV | | met |
+| bias_hold (own) | -10 to 10 % | -2.8 % (1) | -9.8 % | +10.6 % | open at ff |
+| cm_decay (own) | at most 0.5 | 0.669 | 0.640 | 0.688 | open |
+| branch_gain_si_int3 (own) | -5 to 5 % | -2.0 % | -3.0 % | -1.6 % | met |
 
-The rows of startup and two_tone, and every corner figure, come from the
-full `make test` run on a clean clone of commit a567cbe.
+(1) startup on commit 4dc3898 with 1.8 um storage-gate dummies, reltol 1e-3.
+(2) comparator bench under mismatch on the first join (the sense path is
+unchanged since).
 
 The open rows and unbuilt parts, with their reasons, are listed in
-`signoff/pending`.
+`signoff/pending`. doc/failures.rst keeps each attempt at a missed limit,
+doc/design_review.rst the review's findings and what covers each, and
+doc/speed.rst the simulation cost.
 
 ## Tools
 
@@ -97,7 +104,7 @@ d_cosim), run the unit tests, run `signoff run` on each configuration in
 | cells/ | one SPICE subcircuit a block |
 | benches/ | ngspice decks, one a figure group, and the output measurements |
 | rtl/ | trim_sar in SystemVerilog and its d_cosim wrapper |
-| model/ | the sampled-data ladder design (generates `benches/ladder_design.inc`) |
+| model/ | the sampled-data ladder design (generates `benches/ladder_design.inc`) and the integrators' sizing table |
 | signoff/ | the sign-off configuration, the locked limits and the open items |
 | tests/ | unit tests, test cases and planted faults |
 | doc/ | design review table, failures, simulation speed |
