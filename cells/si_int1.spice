@@ -41,7 +41,7 @@ cwire_y_p y_p vss 10f $ wire-load estimate
 
 * branch to si_int2, side p
 xcopy0_p bc0_p g2_p vdd vdd sky130_fd_pr__pfet_01v8 w=30.54 l=2 ad=8.86 as=8.86 pd=31.12 ps=31.12 $ K1 of the storage width, 61 um2 for offset
-xcopyc0_p bo0_p vbpc bc0_p vdd sky130_fd_pr__pfet_01v8 w=30.54 l=0.5 ad=8.86 as=8.86 pd=31.12 ps=31.12 $ holds the copy's drain at the storage level
+xcopyc0_p bo0_p vbpc bc0_p vdd sky130_fd_pr__pfet_01v8 w=30.54 l=0.5 ad=8.86 as=8.86 pd=31.12 ps=31.12 $ cascode, leaves about 0.2 V across the copy
 xbsink0_p bo0_p vbn vss vss sky130_fd_pr__nfet_01v8 w=15.27 l=4 ad=4.43 as=4.43 pd=15.85 ps=15.85 $ the copy's 7.64 uA bias, steered with it
 xsteer0_p bo0_p pab o2p vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58 $ in on p2 and the gaps
 xbypass0_p bo0_p pbb vbyp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58

@@ -29,7 +29,7 @@ cwire_y_p y_p vss 10f $ wire-load estimate
 
 * branch to si_int1, side p
 xcopy0_p bc0_p g2_p vdd vdd sky130_fd_pr__pfet_01v8 w=30.74 l=2 ad=8.915 as=8.915 pd=31.32 ps=31.32 $ K2 of the storage width, 61 um2 for offset
-xcopyc0_p bo0_p vbpc bc0_p vdd sky130_fd_pr__pfet_01v8 w=30.74 l=0.5 ad=8.915 as=8.915 pd=31.32 ps=31.32 $ holds the copy's drain at the storage level
+xcopyc0_p bo0_p vbpc bc0_p vdd sky130_fd_pr__pfet_01v8 w=30.74 l=0.5 ad=8.915 as=8.915 pd=31.32 ps=31.32 $ cascode, leaves about 0.2 V across the copy
 xbsink0_p bo0_p vbn vss vss sky130_fd_pr__nfet_01v8 w=15.37 l=4 ad=4.457 as=4.457 pd=15.95 ps=15.95 $ the copy's 7.69 uA bias, steered with it
 xsteer0_p bo0_p pab o1p vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58 $ in on p1 and the gaps
 xbypass0_p bo0_p pbb vbyp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58

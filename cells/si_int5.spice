@@ -29,7 +29,7 @@ cwire_y_p y_p vss 10f $ wire-load estimate
 
 * branch to si_int4, side p
 xcopy0_p bc0_p g2_p vdd vdd sky130_fd_pr__pfet_01v8 w=19.97 l=2 ad=5.791 as=5.791 pd=20.55 ps=20.55 $ K5 of the storage width, 40 um2 for offset
-xcopyc0_p bo0_p vbpc bc0_p vdd sky130_fd_pr__pfet_01v8 w=19.97 l=0.5 ad=5.791 as=5.791 pd=20.55 ps=20.55 $ holds the copy's drain at the storage level
+xcopyc0_p bo0_p vbpc bc0_p vdd sky130_fd_pr__pfet_01v8 w=19.97 l=0.5 ad=5.791 as=5.791 pd=20.55 ps=20.55 $ cascode, leaves about 0.2 V across the copy
 xbsink0_p bo0_p vbn vss vss sky130_fd_pr__nfet_01v8 w=9.99 l=4 ad=2.897 as=2.897 pd=10.57 ps=10.57 $ the copy's 4.99 uA bias, steered with it
 xsteer0_p bo0_p pab o4p vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58 $ in on p2 and the gaps
 xbypass0_p bo0_p pbb vbyp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58

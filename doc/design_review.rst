@@ -28,66 +28,63 @@ instead.
        branches; K1 to K5 fitted to the sampled-data response.
      - ``tests/test_ladder_design.py`` (poles inside the unit circle,
        0.1 dB ripple and 280 kHz after the fit, and a positive termination
-       shown to run away); tone_100k and startup (pending rows
-       ``skalder:spec:gain_100k_typical``, ``skalder:spec:offset_trimmed``).
+       shown to run away); tone_100k (gain_100k at every corner) and startup
+       (offset_trimmed).
    * - 2
      - One storage capacitance for both phases leaves the other loop at
        k = 0.91 sqrt(r): 84 to 94 ns against 80 ns.
      - serious
      - Each storage capacitor sized for its own phase, and 1 pF
        cap_mim_m3_1 on inn to match the photodiode.
-     - settle bench, both phases and both sides (pending row
-       ``skalder:spec:settle``).
+     - settle bench, both phases and both sides, at every corner.
    * - 3
      - Cascoded sinks on X make the stack VT + 4 Vdsat, which does not
        fit at 1.62 V with VT = 1.17 V (ss, -40 C).
      - serious
      - Single-device sinks on every fold node, at most 0.12 V a term.
      - headroom bench at 1.8 V (locked row) and at 1.62 V (own row
-       ``headroom_low_supply``); both pending.
+       ``headroom_low_supply``); its figure is reworked under finding 15.
    * - 4
      - The DAC added at the pins after the switch to the sense load, so
        the comparator never saw it and the search ran to an end code.
      - serious
      - trim_dac adds its current at si_int5's output node, ahead of the
        switch.
-     - startup bench, offset_after_na (pending row
-       ``skalder:spec:offset_trimmed``).
+     - startup bench, offset_after_na (offset_trimmed).
    * - 5
      - A sign-only search over levels (2c - 63) x 40 nA leaves up to one
        full step: 119 nA with the comparator and DAC terms.
      - serious
      - A half-step shift of 40 nA in the sense path during the search.
      - ``tests/trim_sar_tb.sv`` cases at step boundaries (residual in
-       -40 to +40 nA), and the offset_trimmed rows (pending).
+       -40 to +40 nA), and the offset_trimmed rows (the mismatch row is
+       pending).
    * - 6
      - A wait of 32 clocks is 1.65 time constants of the slowest ladder
        mode, so the first decisions were off by up to 88 nA.
      - serious
      - Wait 100 clocks, done at clock 148.
      - ``tests/trim_sar_tb.sv`` (the 148-clock sequence); startup at every
-       corner (pending rows ``skalder:spec:trim_clocks``,
-       ``skalder:spec:offset_trimmed``).
+       corner (trim_clocks, offset_trimmed).
    * - 7
      - The CMFB loop had no probe port, and device parameters are
        renumbered in an extracted netlist.
      - serious
      - cmfb_out and cmfb_in ports joined in skalder_top; headroom taken
        from the terminals.
-     - cmfb_loop and headroom benches (pending rows
-       ``skalder:spec:cmfb_phase_margin``, ``skalder:spec:headroom``), and
-       on the extracted cell with ``si_int1-layout``.
+     - cmfb_loop and headroom benches (cmfb_phase_margin, headroom), and on
+       the extracted cell with ``si_int1-layout`` (pending).
    * - 8
      - At fixed bias gm falls with temperature, so the slowest settling
        corner is ff at 85 C.
      - serious
      - The 60 ns target holds at the slowest corner, cascade included.
-     - settle row at every corner (pending row ``skalder:spec:settle``).
+     - settle row at every corner.
    * - 9
      - Branches float in the nonoverlap gaps and slew out of saturation.
      - minor
      - Make-before-break steering from overlapping phases (p1b, p2b).
-     - tone_100k THD (pending row ``skalder:spec:thd_100k``).
+     - tone_100k THD (thd_100k).
    * - 10
      - The two_tone window started with the tones and read 28.6 dB on the
        ideal ladder.
@@ -121,8 +118,8 @@ instead.
        CMFB line (a correction near 1.5 a phase), the refresh level comes
        from a short-device reference (vbs), and the input means are
        steered with their currents.
-     - Own row ``bias_hold`` (startup's bias_error_pct, every corner);
-       the settle bench's cm_decay; cmfb_loop. The failures note
+     - Own rows ``bias_hold`` (startup's bias_error_pct, every corner, open
+       at ff) and ``cm_decay`` (settle bench, open); cmfb_loop. The failures note
        "Common mode of the ladder" gives the 40-clock run.
    * - 15
      - The headroom figure measures the supply sensitivity of the bias
@@ -141,10 +138,11 @@ instead.
      - CI simulated about 2,800 whole-circuit clocks at reltol 1e-4 and
        took 64 to 174 minutes.
      - serious
-     - reltol 1e-3 with its effect on the figures measured, the startup
-       record cut to the clocks it reads, and the planted si_int3 fault
+     - reltol 2e-4, where the stored currents have converged (measured in
+       ``doc/speed.rst``), the startup record cut to the clocks it reads, and the planted si_int3 fault
        aimed at a 4-clock cell bench instead of the whole-circuit tone.
-     - ``doc/speed.rst`` with the wall time of ``.ci/run``.
+     - ``doc/speed.rst`` with the wall time of ``.ci/run``; still over 30
+       minutes (pending row ``ci-time``).
    * - 18
      - bias_gen's PMOS booster is positive feedback of gain 0.75, so each
        mirror error is multiplied by four.
