@@ -49,8 +49,8 @@ Clocks a run
    * - startup
      - whole circuit
      - 163 (181 before the shorter lead-in)
-     - see the CI run below
-     - about 8 s
+     - 1,121 s (in make test at a5cb5d1)
+     - 6.9 s
    * - settle
      - si_int1 and si_int2 with bias_gen, two copies
      - 8
@@ -88,7 +88,10 @@ CI
 
 CI simulates 17 whole-circuit runs: tone_100k and two_tone at three corners,
 and startup at three corners and in 8 mismatch samples, about 2,500 clocks
-in all, 1,800 of them in startup. At about 8 s a clock that is about 20,000 s
-of CPU, four times the 5,000 s that would let CI land on 2 cores, and the
-wall time of ``.ci/run`` on 8 cores is recorded below. It is over the 30
-minutes aimed at, and it stays on the list of open items.
+in all, 1,800 of them in startup. In ``make test`` on a clean clone of commit
+a5cb5d1 each whole-circuit run took 890 to 940 s (tone_100k), 670 to 760 s
+(two_tone) and 1,040 to 1,240 s (startup) of analysis time, 6.4 to 7.6 s a
+clock, eight at a time. ``.ci/run`` took 2,768 s (46 minutes) of wall time
+and about 17,600 s of user CPU time in all, against the 30 minutes and
+5,000 s aimed at, so it would not land within 120 minutes on 2 cores. It
+stays on the list of open items (``ci-time``).

@@ -39,12 +39,11 @@ raises trim_done at clock 148 with the outputs back on the pins.
 
 ## Results
 
-These figures come from single-bench runs (`signoff sim signoff/skalder.toml
-BENCH --corner C --samples 0`) on the cells of commit 765e697 at reltol 2e-4,
-except where a row names another run. All are schematic figures with
-junction areas and estimated wire loads. Nothing is extracted yet, and the
-model is not built. The whole sign-off's own table is left in
-`build/signoff/skalder/spec/table.md` by `make test`.
+These figures come from the full sign-off (`make test`, 46 minutes on 8
+cores) on a clean clone of commit a5cb5d1, at reltol 2e-4. All are
+schematic figures with junction areas and estimated wire loads. Nothing is
+extracted yet, and the model is not built. The whole sign-off's own table is
+left in `build/signoff/skalder/spec/table.md` by `make test`.
 
 | Row | Limit | tt | ss | ff | State |
 |---|---|---|---|---|---|
@@ -53,22 +52,18 @@ model is not built. The whole sign-off's own table is left in
 | rejection_1m | at least 40 dB | 62.4 dB | 62.7 dB | 62.2 dB | met |
 | thd_100k | at most -40 dBc | -57.7 dBc | -53.5 dBc | -60.0 dBc | met |
 | power | at most 3.6 mW | 1.68 mW | | | met |
-| offset_trimmed | -100 to 100 nA | 39.3 nA (1) | 35.4 nA | 42.6 nA | met |
-| offset_trimmed_mismatch | -100 to 100 nA, 8 samples | -370 to +218 nA (1) | | | open |
+| offset_trimmed | -100 to 100 nA | 39.3 nA | 35.4 nA | 42.6 nA | met |
+| offset_trimmed_mismatch | -100 to 100 nA, 8 samples | -393 to +213 nA | | | open |
 | trim_clocks | at most 200 | 147.1 | 147.1 | 147.1 | met |
 | comparator_offset | -30 to 30 nA | -10.0 nA | -0.03 nA | -0.05 nA | met |
-| comparator_offset_mismatch | -30 to 30 nA, 20 samples | up to -230 nA (2) | | | open |
+| comparator_offset_mismatch | -30 to 30 nA, 20 samples | 7 of 20 samples do not trip in the ramp | | | open |
 | settle | at most 80 ns | 64.5 ns | 65.7 ns | 65.6 ns | met (schematic) |
 | cmfb_phase_margin | at least 50 deg | 81.9 deg | 82.2 deg | 81.6 deg | met (schematic) |
 | headroom (1.8 V) | at least 0 mV | | 12.1 mV | | met |
 | headroom_low_supply (1.62 V, own) | at least 0 mV | | 11.1 mV | | met |
-| bias_hold (own) | -10 to 10 % | -2.8 % (1) | -9.8 % | +10.6 % | open at ff |
+| bias_hold (own) | -10 to 10 % | -5.5 % | -9.8 % | +10.6 % | open at ff |
 | cm_decay (own) | at most 0.5 | 0.669 | 0.640 | 0.688 | open |
 | branch_gain_si_int3 (own) | -5 to 5 % | -2.0 % | -3.0 % | -1.6 % | met |
-
-(1) startup on commit 4dc3898 with 1.8 um storage-gate dummies, reltol 1e-3.
-(2) comparator bench under mismatch on the first join (the sense path is
-unchanged since).
 
 The open rows and unbuilt parts, with their reasons, are listed in
 `signoff/pending`. doc/failures.rst keeps each attempt at a missed limit,
