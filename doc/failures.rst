@@ -163,6 +163,33 @@ settling at ss rose to 82.1 ns against the specification's 80 ns, so it was
 not kept. The row stays open. A refresh on both phases, which moves the
 level without loading Y more, is the next attempt.
 
+Storage bias over corners, attempt 1
+------------------------------------
+
+The own row bias_hold reads -5.51 % at tt, -9.81 % at ss and +10.63 % at ff
+against 10 % (make test on a clean clone of a5cb5d1). Every storage device
+of every cell moves by about the same fraction, and devices 1 and 2 of a
+cell stay together, so the common-mode split holds and what moves is the
+absolute level of every bias line. The fold-node sinks and the Y sources are
+both taken from bias_gen's vbp, whose level follows vbn, and bias_gen's PMOS
+booster is positive feedback of gain 0.75, so any error of its mirrors
+reaches every line four times over (review finding 18). This first attempt
+is the design as it stands. The next is a plain mirror with gain in place of
+the booster, checked with bias_hold at every corner.
+
+Trimmed offset under mismatch, attempt 1
+----------------------------------------
+
+After the trim, the 8 mismatch samples at tt read -393 to +213 nA against
+100 nA, all outside (make test at a5cb5d1), while without mismatch the trim
+leaves 35 to 43 nA at every corner. The untrimmed offset has a sigma near
+0.5 uA, which the DAC covers. What the search cannot remove is the sense
+path's own offset (diode load and StrongARM, 100 to 230 nA under mismatch,
+see the comparator note below), because every decision carries it. The fix
+is the double search of the plan (sense inputs direct and then crossed,
+final code (c1 + c2 + 1)/2 with a half unit in the DAC), which is not built
+yet.
+
 Comparator offset under mismatch, attempt 1
 -------------------------------------------
 
