@@ -1,4 +1,4 @@
-si_int1 headroom, supply swept down with the input at peak
+si_int1 headroom, knee of the copied signal with the supply swept down
 
 * supply and bias
 vsup vdd 0 {vdd}
@@ -25,10 +25,13 @@ iinp vdd inp 10u
 cpd inp 0 1p
 iinn vdd inn 10u
 
-* 5.66 uA differential peak on the fold nodes
-* The pins are steered to vbyp on p2, so the peak goes straight to xp/xn to reach device 2.
-ipkp xp 0 2.83u
-ipkn 0 xn 2.83u
+* stored state at its in-ladder peaks
+* The sampled-data ladder takes si_int1's output to 0.935 of the input peak (near 308 kHz),
+* so device 2 swings by 0.935 / K1 = 3.18 input peaks, 9.0 uA a side at 4 uA rms differential.
+* Side p holds the positive peak and side n the negative one, so the two branch currents
+* differ by the copied signal. The pins are steered to vbyp on p2, so the peak goes onto xp/xn.
+ipkp xp 0 9.0u
+ipkn 0 xn 9.0u
 
 * cell under test, its branch into fold-node levels
 xint1 vdd vss inp inn xp xn o2p o2n vbn vbs vbc vbp vbpc vref vbyp
@@ -45,24 +48,21 @@ bcm cm 0 v = v(vbs) + (v(xint1.y_p) + v(xint1.y_n)) / 2 - v(vref)
 
 .control
 set num_threads=1
-op
-let inom = i(vo2p)
-let vnom = v(vdd)
-set inom_s = $&inom
-set vnom_s = $&vnom
-dc vsup $vnom_s 0.9 -0.002
-* Tolerance is 0.1 % of the whole copy, K1 (J1 + peak) = 8.47 uA, since the branch
-* sink takes the bias and leaves only the signal at the terminal.
-let err = abs(i(vo2p) - $inom_s) / 8.47e-6
-meas dc vlow find v(vdd) when err=1e-3 rise=1
-let headroom = ($vnom_s - vlow) * 1000
-let copied = $inom_s * 1e6
-echo "copied_ua = $&copied"
-meas dc i170 find i(vo2p) at=1.7
-meas dc i160 find i(vo2p) at=1.6
-meas dc i150 find i(vo2p) at=1.5
-meas dc i140 find i(vo2p) at=1.4
-meas dc i130 find i(vo2p) at=1.3
+let top = @vsup[dc]
+set top_s = $&top
+dc vsup $top_s 0.9 -0.002
+let signal = i(vo2p) - i(vo2n)
+let ratio = signal / signal[0]
+
+* knee at 1 % of the copied signal
+* 1 %, because above the knee the copy already drifts by about 0.1 % per 100 mV of supply.
+meas dc vknee find v(vdd) when ratio=0.99 fall=1
+meas dc vknee_per_mille find v(vdd) when ratio=0.999 fall=1
+let headroom = (top - vknee) * 1000
+let headroom_per_mille = (top - vknee_per_mille) * 1000
+let signal_ua = signal[0] * 1e6
+echo "copied_signal_ua = $&signal_ua"
+echo "headroom_per_mille_mv = $&headroom_per_mille"
 echo "headroom_mv = $&headroom"
 .endc
 .end

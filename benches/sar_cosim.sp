@@ -1,6 +1,6 @@
 SAR trim through d_cosim with bridges, trim_io and a behavioural comparator
 
-.param offset_na=1079
+.param offset_na=1079 sense_na=-137
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
@@ -12,24 +12,27 @@ Vrst rst_src 0 PWL(0 0 350n 0 351n {vdd})
 Rrst rst_src rst_n 1k
 
 * logic through the bridges
-* d_cosim takes vector bits MSB first, so cmp (in[2]) and done (out[8]) are listed first.
+* d_cosim takes vector bits MSB first, so cmp (in[2]) and done (out[10]) are listed first.
 * Build the vvp first (iverilog -g2012 -o build/trim_sar_cosim.vvp rtl/trim_sar_cosim.sv rtl/trim_sar.sv).
 .model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p
 .model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
 .model sar d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/trim_sar_cosim.vvp"]
 aadc [clk rst_n cmp_d] [clk_l rst_l cmp_l] to_logic
-asar [cmp_l rst_l clk_l] [done_l cal_l enable_l code_l5 code_l4 code_l3 code_l2 code_l1 code_l0] sar
-adac [code_l0 code_l1 code_l2 code_l3 code_l4 code_l5 enable_l cal_l done_l]
-+ [code_d0 code_d1 code_d2 code_d3 code_d4 code_d5 enable_d cal_d done_d] to_analog
+asar [cmp_l rst_l clk_l] [done_l cross_l cal_l enable_l code_l6 code_l5 code_l4 code_l3 code_l2 code_l1 code_l0] sar
+adac [code_l0 code_l1 code_l2 code_l3 code_l4 code_l5 code_l6 enable_l cal_l cross_l done_l]
++ [code_d0 code_d1 code_d2 code_d3 code_d4 code_d5 code_d6 enable_d cal_d cross_d done_d] to_analog
 
-Xio vdd vss cmp_in cmp_d code_d0 code_d1 code_d2 code_d3 code_d4 code_d5 enable_d cal_d done_d
-+ code0 code1 code2 code3 code4 code5 enable enableb cal calb done trim_io
+Xio vdd vss cmp_in cmp_d code_d0 code_d1 code_d2 code_d3 code_d4 code_d5 code_d6 enable_d cal_d cross_d done_d
++ code0 code1 code2 code3 code4 code5 code6 enable enableb cal calb cross crossb done trim_io
 
 * comparator stand-in
-* The sensed level in nA is (2c - 63) x 40 plus the offset, and the latch trips at +40 nA.
+* The output level in nA is (2h - 127) x 20 plus the offset for a code h in half units. The
+* crossing flips it, the sense offset and the 40 nA shift do not, and the latch trips above zero.
 Blevel level_na 0 V = (2 * (u(v(code0) - {vdd/2}) + 2 * u(v(code1) - {vdd/2}) + 4 * u(v(code2) - {vdd/2})
-+ + 8 * u(v(code3) - {vdd/2}) + 16 * u(v(code4) - {vdd/2}) + 32 * u(v(code5) - {vdd/2})) - 63) * 40 + offset_na
-Bcmp cmp_src 0 V = {vdd} * u(v(enable) - {vdd/2}) * u(v(level_na) - 40)
++ + 8 * u(v(code3) - {vdd/2}) + 16 * u(v(code4) - {vdd/2}) + 32 * u(v(code5) - {vdd/2})
++ + 64 * u(v(code6) - {vdd/2})) - 127) * 20 + offset_na
+Bsensed sensed_na 0 V = v(level_na) * (1 - 2 * u(v(cross) - {vdd/2})) + sense_na - 40
+Bcmp cmp_src 0 V = {vdd} * u(v(enable) - {vdd/2}) * u(v(cal) - {vdd/2}) * u(v(sensed_na))
 Rcmp cmp_src cmp_in 1k
 Ccmp cmp_in 0 20f
 
@@ -40,27 +43,32 @@ Cc2 code2 0 20f
 Cc3 code3 0 20f
 Cc4 code4 0 20f
 Cc5 code5 0 20f
+Cc6 code6 0 20f
 Cen enable 0 50f
 Cenb enableb 0 50f
 Ccal cal 0 50f
 Ccalb calb 0 50f
+Ccross cross 0 50f
+Ccrossb crossb 0 50f
 Cdone done 0 100f
 
 .control
 set num_threads=1
-save v(vdd) v(level_na) v(done) v(cal) v(enable) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
+save v(vdd) v(level_na) v(done) v(cal) v(enable) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(cross)
 tran 1n 31u
 
 * hand-back and final code
 let half = vecmax(v(vdd)) / 2
 meas tran t_done when v(done)=$&half rise=1
 meas tran t_cal when v(cal)=$&half rise=1
+meas tran t_cross when v(cross)=$&half rise=1
 meas tran b0 find v(code0) at=30.9u
 meas tran b1 find v(code1) at=30.9u
 meas tran b2 find v(code2) at=30.9u
 meas tran b3 find v(code3) at=30.9u
 meas tran b4 find v(code4) at=30.9u
 meas tran b5 find v(code5) at=30.9u
+meas tran b6 find v(code6) at=30.9u
 meas tran residual_na find v(level_na) at=30.9u
 meas tran en_end find v(enable) at=30.9u
 meas tran cal_end find v(cal) at=30.9u
@@ -68,9 +76,11 @@ meas tran cal_end find v(cal) at=30.9u
 * clocks counted from the first rising edge after reset release (400 ns)
 let done_clock = floor((t_done - 400e-9) / 200e-9) + 1
 let cal_clock = floor((t_cal - 400e-9) / 200e-9) + 1
-let final_code = (b0 gt half) + 2 * (b1 gt half) + 4 * (b2 gt half) + 8 * (b3 gt half) + 16 * (b4 gt half) + 32 * (b5 gt half)
+let cross_clock = floor((t_cross - 400e-9) / 200e-9) + 1
+let final_code = (b0 gt half) + 2 * (b1 gt half) + 4 * (b2 gt half) + 8 * (b3 gt half) + 16 * (b4 gt half) + 32 * (b5 gt half) + 64 * (b6 gt half)
 echo "done_clock = $&done_clock"
 echo "cal_clock = $&cal_clock"
+echo "cross_clock = $&cross_clock"
 echo "final_code = $&final_code"
 echo "residual_na = $&residual_na"
 echo "enable_end_v = $&en_end"

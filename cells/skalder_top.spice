@@ -19,8 +19,8 @@ xint5 vdd vss x5p x5n x4n x4p o5p o5n vbn vbs vbc vbp vbpc vref vbyp
 + p1 p1b p1e p1eb p2 p2b p2e p2eb pse pseb cmfb5 cmfb5 si_int5
 
 * trim path: the DAC adds at si_int5's output, ahead of the switch to the sense load
-xdac vdd vss code0 code1 code2 code3 code4 code5 enable idac o5p o5n trim_dac
-xsense vdd vss o5p o5n outp outn cmpp cmpn cal calb isense p1 p1b p2 p2b sense_load
+xdac vdd vss code0 code1 code2 code3 code4 code5 code6 enable idac o5p o5n trim_dac
+xsense vdd vss o5p o5n outp outn cmpp cmpn cal calb cross crossb isense p1 p1b p2 p2b sense_load
 xcomparator vdd vss cmpp cmpn p1eb cmp cmpb strongarm
 
 * trim logic in Icarus through d_cosim, behind real CMOS drivers
@@ -28,11 +28,11 @@ xcomparator vdd vss cmpp cmpn p1eb cmp cmpb strongarm
 .model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
 .model sar d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/trim_sar_cosim.vvp"]
 aadc [clkd rst_n cmp_d] [clk_l rst_l cmp_l] to_logic
-asar [cmp_l rst_l clk_l] [done_l cal_l enable_l code_l5 code_l4 code_l3 code_l2 code_l1 code_l0] sar
-adac [code_l0 code_l1 code_l2 code_l3 code_l4 code_l5 enable_l cal_l done_l]
-+ [code_d0 code_d1 code_d2 code_d3 code_d4 code_d5 enable_d cal_d done_d] to_analog
-xio vdd vss cmp cmp_d code_d0 code_d1 code_d2 code_d3 code_d4 code_d5 enable_d cal_d done_d
-+ code0 code1 code2 code3 code4 code5 enable enableb cal calb trim_done trim_io
+asar [cmp_l rst_l clk_l] [done_l cross_l cal_l enable_l code_l6 code_l5 code_l4 code_l3 code_l2 code_l1 code_l0] sar
+adac [code_l0 code_l1 code_l2 code_l3 code_l4 code_l5 code_l6 enable_l cal_l cross_l done_l]
++ [code_d0 code_d1 code_d2 code_d3 code_d4 code_d5 code_d6 enable_d cal_d cross_d done_d] to_analog
+xio vdd vss cmp cmp_d code_d0 code_d1 code_d2 code_d3 code_d4 code_d5 code_d6 enable_d cal_d cross_d done_d
++ code0 code1 code2 code3 code4 code5 code6 enable enableb cal calb cross crossb trim_done trim_io
 
 * wire-load estimates between blocks
 cw_x1p x1p vss 30f

@@ -1,33 +1,48 @@
-// Start-up offset trim with a six-bit successive-approximation search.
-// After reset release we hold the DAC dumped for 100 clocks while the ladder settles,
-// then raise enable and cal and give every bit, MSB first, a slot of 8 clocks.
-// At the end of a slot cmp is sampled and the trial bit is cleared when cmp is high.
-// After the last decision (clock 148) done rises, cal falls and the code is held.
+// Start-up offset trim: two six-bit successive-approximation searches, direct and crossed.
+// After reset release the DAC stays dumped for 100 clocks while the ladder settles. Then cal
+// rises and each bit, MSB first, gets a 4-clock slot, once with the outputs entering the sense
+// load direct and once crossed. The sense load's half-step shift and its own offset flip with
+// the crossing, so the final code in half units, c1 + c2 + 1, cancels both and leaves the
+// residual within half a step either side.
 module trim_sar (
   input  logic       clk,
   input  logic       rst_n,
   input  logic       cmp,
-  output logic [5:0] code,
+  output logic [6:0] code,
   output logic       enable,
   output logic       cal,
+  output logic       crossed,
   output logic       done
 );
 
   localparam int WaitClocks = 100;
-  localparam int SlotClocks = 8;
+  localparam int SlotClocks = 4;
 
   logic [6:0] wait_count;
-  logic [2:0] slot_count;
+  logic [1:0] slot_count;
   logic [5:0] trial;
+  logic [5:0] search;
+  logic [5:0] first;
+
+  // A high cmp means the output current is too positive in the direct search and too
+  // negative in the crossed one.
+  logic keep;
+  assign keep = crossed ? cmp : !cmp;
+
+  logic [5:0] decided;
+  assign decided = keep ? search : search & ~trial;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       wait_count <= '0;
       slot_count <= '0;
       trial      <= '0;
+      search     <= '0;
+      first      <= '0;
       code       <= '0;
       enable     <= 1'b0;
       cal        <= 1'b0;
+      crossed      <= 1'b0;
       done       <= 1'b0;
     end else if (!enable) begin
       // settling wait
@@ -35,19 +50,34 @@ module trim_sar (
         enable <= 1'b1;
         cal    <= 1'b1;
         trial  <= 6'b100000;
-        code   <= 6'b100000;
+        search <= 6'b100000;
+        code   <= 7'b1000000;
       end else begin
         wait_count <= wait_count + 7'd1;
       end
     end else if (!done) begin
-      // search
-      slot_count <= slot_count + 3'd1;
-      if (slot_count == 3'(SlotClocks - 1)) begin
-        code  <= (cmp ? (code & ~trial) : code) | (trial >> 1);
-        trial <= trial >> 1;
+      // searches
+      slot_count <= slot_count + 2'd1;
+      if (slot_count == 2'(SlotClocks - 1)) begin
         if (trial[0]) begin
-          done <= 1'b1;
-          cal  <= 1'b0;
+          // The search runs with the half unit off, and the final code adds it.
+          if (crossed) begin
+            search <= decided;
+            code   <= 7'(first) + 7'(decided) + 7'd1;
+            done   <= 1'b1;
+            cal    <= 1'b0;
+            crossed  <= 1'b0;
+          end else begin
+            first  <= decided;
+            search <= 6'b100000;
+            trial  <= 6'b100000;
+            code   <= 7'b1000000;
+            crossed  <= 1'b1;
+          end
+        end else begin
+          search <= decided | (trial >> 1);
+          trial  <= trial >> 1;
+          code   <= {decided | (trial >> 1), 1'b0};
         end
       end
     end

@@ -3,17 +3,18 @@
 
 module trim_sar_cosim (
   input  logic [2:0] in,
-  output logic [8:0] out
+  output logic [10:0] out
 );
 
   trim_sar sar (
-    .clk    (in[0]),
-    .rst_n  (in[1]),
-    .cmp    (in[2]),
-    .code   (out[5:0]),
-    .enable (out[6]),
-    .cal    (out[7]),
-    .done   (out[8])
+    .clk     (in[0]),
+    .rst_n   (in[1]),
+    .cmp     (in[2]),
+    .code    (out[6:0]),
+    .enable  (out[7]),
+    .cal     (out[8]),
+    .crossed (out[9]),
+    .done    (out[10])
   );
 
 endmodule
