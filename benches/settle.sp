@@ -155,10 +155,13 @@ meas tran cm_2 find cmresp at=695n
 meas tran cm_3 find cmresp at=895n
 meas tran cm_4 find cmresp at=1095n
 meas tran cm_5 find cmresp at=1295n
-let cm_ratio_1 = abs((cm_2 - cm_1) / (cm_1 - cm_0))
-let cm_ratio_2 = abs((cm_3 - cm_2) / (cm_2 - cm_1))
-let cm_ratio_3 = abs((cm_4 - cm_3) / (cm_3 - cm_2))
-let cm_ratio_4 = abs((cm_5 - cm_4) / (cm_4 - cm_3))
+* A change under 2 nA (0.1 % of the 2 uA step) counts as 2 nA, because once the error is
+* that small the ratio of two changes is simulator noise over simulator noise.
+let floor = 2e-9
+let cm_ratio_1 = abs(cm_2 - cm_1) / max(abs(cm_1 - cm_0), floor)
+let cm_ratio_2 = abs(cm_3 - cm_2) / max(abs(cm_2 - cm_1), floor)
+let cm_ratio_3 = abs(cm_4 - cm_3) / max(abs(cm_3 - cm_2), floor)
+let cm_ratio_4 = abs(cm_5 - cm_4) / max(abs(cm_4 - cm_3), floor)
 * one figure a clock, each judged against the row
 echo "cm_decay = $&cm_ratio_1"
 echo "cm_decay = $&cm_ratio_2"

@@ -1,9 +1,9 @@
-* sense_load: current-to-voltage load for the trim comparator, with the half-step shift on inn
-.subckt sense_load vdd vss inp inn outp outn cmpp cmpn cal calb ibias p1 p1b p2 p2b
+* sense_load: current-to-voltage load for the trim comparator, with input crossing and the half-step shift on cmpn
+.subckt sense_load vdd vss inp inn outp outn cmpp cmpn cal calb cross crossb ibias p1 p1b p2 p2b
 
 * shift bias
 XMdiode ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=125  $ same 40 nA unit as trim_dac
-XMshift cmpn ibias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 40 nA half step into the inn side
+XMshift cmpn ibias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 40 nA half step into the cmpn side
 
 * pass to the pins while cal is low
 XMpassnp outp calb inp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -12,16 +12,34 @@ XMpassnn outn calb inn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd
 XMpasspn outn cal inn vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * into the load while cal is high
-XMloadnp cmpp cal inp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMloadpp cmpp calb inp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMloadnn cmpn cal inn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMloadpn cmpn calb inn vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The load nodes sit near 0.76 V, where at ss, 1.62 V and -40 C neither half of a minimum gate
+* conducts 10 uA, so si_int5's output would sit about 0.45 V above them. The NMOS halves on this path
+* are LVT and 8 um wide, which holds the two gates in series to about 20 mV there.
+XMloadnp sensep cal inp vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMloadpp sensep calb inp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMloadnn sensen cal inn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMloadpn sensen calb inn vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* crossing
+* These gates only carry the signal current in series, so their mismatch moves node voltages and not the
+* current into the diodes. They match the cal gates, and one of each pair always conducts, so sensep and
+* sensen never float while cal is low.
+XMdirnp cmpp crossb sensep vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMdirpp cmpp cross sensep vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMdirnn cmpn crossb sensen vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMdirpn cmpn cross sensen vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMcrsnp cmpn cross sensep vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMcrspp cmpn crossb sensep vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMcrsnn cmpp cross sensen vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMcrspn cmpp crossb sensen vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * diode load
 XMdiodep cmpp cmpp vss vss sky130_fd_pr__nfet_01v8 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ 800 um2 a side toward 0.1 % matching
 XMdioden cmpn cmpn vss vss sky130_fd_pr__nfet_01v8 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ 800 um2 a side toward 0.1 % matching
 
 * wire-load estimate
+Cwiresp sensep vss 10f
+Cwiresn sensen vss 10f
 Cwirep cmpp vss 20f
 Cwiren cmpn vss 20f
 .ends sense_load
