@@ -3,7 +3,7 @@ PYTHON ?= python3
 IVERILOG ?= iverilog
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all model rtl unit signoff pending main test clean
+.PHONY: all model rtl unit signoff pending main crossings test clean
 
 all: model rtl
 
@@ -40,6 +40,16 @@ pending:
 main: all
 	signoff sim signoff/skalder.toml startup --corner tt --samples 0
 	signoff sim signoff/skalder.toml tone_100k --corner tt --samples 0
+
+# each block's shortest bench at the crossings of the supply, temperature and passive ranges
+CROSSING_BENCHES := bias clock dac comparator sar_cosim settle cmfb_loop branch
+CROSSINGS := ss_cold_high,ff_hot_low,ss_low_rc,ff_high_rc
+
+crossings: all
+	@status=0; for bench in $(CROSSING_BENCHES); do \
+	  signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 -j 4 \
+	    --out build/crossings/$$bench || status=1; \
+	done; exit $$status
 
 test: unit signoff pending
 
