@@ -6,7 +6,8 @@ vdd vdd 0 pwl(0 0 1u {vdd})
 vbench vbench 0 pwl(0 0 1u {vdd})
 vclk clk_src 0 pulse(0 {vdd} 0 1n 1n 99n 200n)
 rclk clk_src clk 1k
-iref vbench iref 10u
+* The reference stops pushing with less than 100 mV across it, as a real source would.
+biref vbench iref i = 10u * min(1, max(0, v(vbench, iref) / 0.1))
 vrst rst_src 0 pwl(0 0 1.55u 0 1.551u {vdd})
 rrst rst_src rst_n 1k
 

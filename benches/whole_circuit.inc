@@ -7,7 +7,8 @@ vclk clk_src 0 pulse(0 {vdd} 0 1n 1n 99n 200n)
 rclk clk_src clk 1k
 
 * 10 uA reference into bias_gen
-iref vbench iref 10u
+* The reference stops pushing with less than 100 mV across it, as a real source would.
+biref vbench iref i = 10u * min(1, max(0, v(vbench, iref) / 0.1))
 
 * next stage: a diode-connected current input a pin, with its wiring
 voutp outp outp_load 0

@@ -118,29 +118,38 @@ instead.
        CMFB line (a correction near 1.5 a phase), the refresh level comes
        from a short-device reference (vbs), and the input means are
        steered with their currents.
-     - Own rows ``bias_hold`` (startup's bias_error_pct, every corner, open
-       at ff) and ``cm_decay`` (settle bench, open); cmfb_loop. The failures note
-       "Common mode of the ladder" gives the 40-clock run.
+     - Own rows ``bias_hold`` (startup's bias_error_pct, every corner) and
+       ``cm_decay`` (settle bench, met once the refresh runs on both phases);
+       cmfb_loop. The failures note "Common mode of the ladder" gives the
+       40-clock run.
    * - 15
      - The headroom figure measures the supply sensitivity of the bias
        lines: 7.1 mV at 1.8 V and 6.7 mV at 1.62 V.
      - serious
-     - The knee of the copied signal at the cell's in-ladder peaks.
-     - Not built yet: pending row ``headroom-knee``.
+     - The knee of the copied signal at the cell's in-ladder state peaks
+       (9.0 uA a side), the supply at which the difference of the two
+       copies has fallen by 1 %.
+     - headroom bench, rows ``headroom`` (1.8 V) and ``headroom_low_supply``
+       (1.62 V) at ss. The two read 279.6 and 105.8 mV, 173.7 mV apart
+       (``signoff sim signoff/skalder.toml headroom --corner ss``).
    * - 16
      - The sense path's offset (diode load and StrongARM, 100 to 230 nA
        under mismatch) cannot be sized below 30 nA.
      - serious
      - Two searches, sense inputs direct and crossed, codes combined.
-     - Not built yet: pending rows ``skalder:spec:comparator_offset_mismatch``
-       and ``double-search``.
+       The crossing sits in sense_load ahead of the half-step shift.
+     - comparator bench (rows ``comparator_offset`` and
+       ``comparator_offset_mismatch``, 20 samples), ``tests/trim_sar_tb.sv``
+       (4,693 searches over five sense offsets) and startup (rows
+       ``offset_trimmed`` and ``offset_trimmed_mismatch``).
    * - 17
      - CI simulated about 2,800 whole-circuit clocks at reltol 1e-4 and
        took 64 to 174 minutes.
      - serious
-     - reltol 2e-4, where the stored currents have converged (measured in
-       ``doc/speed.rst``), the startup record cut to the clocks it reads, and the planted si_int3 fault
-       aimed at a 4-clock cell bench instead of the whole-circuit tone.
+     - reltol 2e-4, where the stored currents have converged, the KLU
+       solver (a quarter less CPU a clock, measured in ``doc/speed.rst``),
+       the startup record cut to the clocks it reads, and the planted si_int3
+       fault aimed at a 4-clock cell bench instead of the whole-circuit tone.
      - ``doc/speed.rst`` with the wall time of ``.ci/run``; still over 30
        minutes (pending row ``ci-time``).
    * - 18
@@ -185,14 +194,19 @@ instead.
      - serious
      - Final code (c1 + c2 + 1)/2 in half units, with a half unit in the
        DAC.
-     - Not built yet: pending row ``double-search``.
+     - ``tests/trim_sar_tb.sv`` (the residual within (-40, 40) nA for every
+       offset in 5 nA steps, five sense offsets), the own rows
+       ``trim_sequence`` (sar_cosim) and ``dac_steps`` (the half unit's
+       step), and startup.
    * - 24
      - The comparator bench's single trip point is the raw sense offset,
        so it fails once the offset is cancelled in the search.
      - serious
-     - The bench ramps direct and crossed and reports the mean trip
-       point.
-     - Not built yet: pending row ``double-search``.
+     - The bench ramps direct and crossed (+-1000 nA, 10 nA a clock) and
+       reports the mean trip point. A pass with no trip prints nothing, so
+       the row fails.
+     - comparator bench, rows ``comparator_offset`` and
+       ``comparator_offset_mismatch``.
    * - A
      - Bias sinks stay on the fold node while their currents are steered
        away, so bias is integrated (second reading of the plan).
@@ -208,3 +222,11 @@ instead.
        of si_int5 has settled, through p1, and every bench reads it at the
        end of p1. The README states this interval.
      - tone_100k and startup read at the end of p1 of each clock.
+   * - 25
+     - No noise bench: the stretch row dynamic_range had no figure.
+     - minor
+     - .noise on si_int1 at each held sampling phase, the gate noise above
+       half the clock referred to the input and taken as a sampled kT/C
+       estimate, labelled as such.
+     - noise bench (stretch row ``dynamic_range``, printed, 42.4 dB at tt
+       against 60 dB; the fold-node sinks give about 65 % of the noise).

@@ -25,6 +25,22 @@ tone_100k at tt read +0.38 dB at reltol 1e-3 and +0.02 dB at 2e-3 (vntol
 1e-5) on the same cells. Every sign-off simulation therefore runs at reltol
 2e-4, where the cell has converged.
 
+Solver
+------
+
+ngspice here uses its Sparse 1.3 solver unless KLU is asked for. On 15
+clocks of the whole circuit at tt (tone_100k's deck cut short), Sparse took
+88 to 92 s of analysis time, 19 s of it in matrix factoring, and KLU took
+65 to 67 s, with 11,031 accepted time points against 11,029 and the same
+51,240 iterations. On 30 clocks the output current at 6 us moved by 0.13 nA
+of 2.88 uA, and si_int3's growth a clock with no input stayed at 1.0000.
+Every sign-off simulation therefore runs with ``klu`` beside reltol 2e-4,
+except the noise bench, which names the Sparse solver because KLU breaks
+.noise. Two other tolerances were tried on the same 30 clocks and kept out:
+trtol 20 shifted si_int3's growth to 0.9994 a clock (enough for about
+0.4 dB of gain), and abstol 1e-11 with vntol 1e-5 saved nothing. Device
+bypass moved the growth to 0.9992.
+
 Clocks a run
 ------------
 

@@ -15,7 +15,7 @@ output offset.
          +----v-----+       +------v------+        +-----v----+
          | bias_gen |       |  clock_gen  |        | trim_sar |  SystemVerilog, d_cosim
          +----------+       +------+------+        +--^---+---+
-           bias to all             | phases       cmp |   | code, enable, cal
+           bias to all             | phases       cmp |   | code, enable, cal, crossed
   inp  +-------+  +-------+  +-------+  +-------+  +--+----+  |
  ----->|si_int1|->|si_int2|->|si_int3|->|si_int4|->|si_int5|--+--[trim_dac]
   inn  |  K1   |<-|  K2   |<-|  K3   |<-|  K4   |<-|  K5   |  |
@@ -33,9 +33,13 @@ storage device samples in p2 and is valid from the end of p2 through p1, and
 every bench reads it once a clock at the end of p1 (90 ns after the rising
 edge of clk). Each pin carries a 10 uA bias plus the signal.
 
-After rst_n rises, trim_sar waits 100 clocks with the DAC units dumped,
-searches the six bits in 48 clocks with the outputs on the sense load, and
-raises trim_done at clock 148 with the outputs back on the pins.
+After rst_n rises, trim_sar waits 100 clocks with the DAC units dumped.
+It then moves the outputs to the sense load and searches the six bits
+twice, 4 clocks a bit, first with the outputs entering the sense load direct
+and then crossed. The sense load's own offset and its half-step shift flip
+with the crossing, so the final code, c1 + c2 + 1 in half units of 40 nA,
+cancels both. trim_done rises at clock 148 with the outputs back on the
+pins.
 
 ## Results
 
