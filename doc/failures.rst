@@ -184,6 +184,22 @@ reaches every line four times over (review finding 18). This first attempt
 is the design as it stands. The next is a plain mirror with gain in place of
 the booster, checked with bias_hold at every corner.
 
+Storage bias over corners, attempt 2
+------------------------------------
+
+bias_gen now takes iref into a 10 uA diode of its own and feeds the vbn and
+vbp diodes through plain mirrors of gain 4, so a mirror error reaches each
+line once. The vbn diode and the legs on it are cascoded to the fold-node
+level, where the sinks they set have their drains, and the vbs reference is
+widened to 7.5 um, because at 5 um the narrow-width effect gave the cells'
+wider sinks 5 to 10 % more current than the reference. The bias bench puts
+every line within 10 % at tt, ss and ff and in 8 mismatch samples (worst
++7.9 %, vbs, ``signoff sim signoff/skalder.toml bias``). bias_hold then
+read -6.8, -5.9 and -5.8 % at tt, ss and ff with the earlier CMFB, and
+1.7 % at tt with the CMFB refresh on both phases as well (startup at tt,
+commit 5193b5b before the bias_gen change). The worst device is now device 1
+of a cell, 5 to 7 % low, while device 2 sits within 0.6 %.
+
 Trimmed offset under mismatch, attempt 1
 ----------------------------------------
 
@@ -197,6 +213,18 @@ is the double search of the plan (sense inputs direct and then crossed,
 final code (c1 + c2 + 1)/2 with a half unit in the DAC), which is not built
 yet.
 
+Trimmed offset under mismatch, attempt 2
+----------------------------------------
+
+trim_sar now searches twice, 4 clocks a bit, with the sense load's inputs
+direct and then crossed, and sets c1 + c2 + 1 in half units on a DAC with a
+20 nA half unit. With the crossing in sense_load ahead of the half-step
+shift, the 8 mismatch samples at tt read -37.5, +29.3, +28.5, +1.6, -1.5,
++1.5, -2.1 and -8.6 nA after the trim, from untrimmed offsets of -752 to
++117 nA, and the nominal run reads 19.8 nA (``signoff sim
+signoff/skalder.toml startup --corner tt``, commit 5193b5b). trim_done still
+rises at clock 148. The row is met.
+
 Comparator offset under mismatch, attempt 1
 -------------------------------------------
 
@@ -207,6 +235,23 @@ trip inside the +-200 nA ramp. About 3.5 mV of StrongARM offset across the
 load's 10 kohm dominates. A load whose own mismatch cancels (one load shared
 by both inputs in turn, sampled on capacitors) or a preamplifier with offset
 storage is needed.
+
+Comparator offset under mismatch, attempt 2
+-------------------------------------------
+
+No sizing of the load reaches 30 nA, so the offset is cancelled instead of
+sized away. The comparator bench now ramps the differential current from
+-1000 to +1000 nA direct and back crossed, 10 nA a clock, and prints the
+mean of the two trip points less the shift, which is the offset that the
+two searches leave. A pass with no trip prints nothing, so the row fails
+rather than taking a stale instant (the old bench took a fixed instant
+after its start when a sample was already tripped). All 20 mismatch samples
+trip, with sense offsets of -560 to +390 nA, and each prints 0 nA, the
+cancellation being exact on the bench's 10 nA grid; 0 nA at tt, ss and ff.
+The crossing switches' NMOS halves are LVT and 8 um wide, because two
+minimum gates in series left si_int5's output 0.45 V above the load at ss
+(``signoff sim signoff/skalder.toml comparator --corner tt``, commit
+5193b5b). The row is met.
 
 Settling at ff, 85 C, attempt 1
 -------------------------------
