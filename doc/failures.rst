@@ -195,10 +195,11 @@ widened to 7.5 um, because at 5 um the narrow-width effect gave the cells'
 wider sinks 5 to 10 % more current than the reference. The bias bench puts
 every line within 10 % at tt, ss and ff and in 8 mismatch samples (worst
 +7.9 %, vbs, ``signoff sim signoff/skalder.toml bias``). bias_hold then
-read -6.8, -5.9 and -5.8 % at tt, ss and ff with the earlier CMFB, and
-1.7 % at tt with the CMFB refresh on both phases as well (startup at tt,
-commit 5193b5b before the bias_gen change). The worst device is now device 1
-of a cell, 5 to 7 % low, while device 2 sits within 0.6 %.
+read -6.8, -5.9 and -5.8 % at tt, ss and ff with the CMFB of attempt 2 of
+the common-mode decay, where device 1 of a cell was 5 to 7 % low while
+device 2 sat within 0.6 %. With the refresh on both phases as well it reads
+-1.8 % at tt (``signoff sim signoff/skalder.toml startup --corner tt``,
+commit e3d3af2). The row is met.
 
 Trimmed offset under mismatch, attempt 1
 ----------------------------------------
