@@ -5,6 +5,7 @@ The plan was reviewed before design by reviewers who saw only the
 requirements and the plan (findings 1 to 13). The first whole-circuit join
 was then read and one deck of it run (14 to 19), and the changed plan was
 reviewed again (20 to 24, and the two cases A and B of a second reading).
+The missing noise bench (25) was taken up with the repairs.
 Each finding below has its failing case, its severity, the fix, and the test
 or run of this project that covers it. Where the part that covers it is not
 built yet, the row of ``signoff/pending`` that keeps it open is named
@@ -156,9 +157,10 @@ instead.
      - bias_gen's PMOS booster is positive feedback of gain 0.75, so each
        mirror error is multiplied by four.
      - minor
-     - A plain mirror with gain, or every bias line within 10 % over
-       corners and mismatch.
-     - Not built yet: pending row ``bias-gen-booster``.
+     - Plain mirrors of gain 4 from a 10 uA diode of iref's own, the vbn
+       diode and its legs cascoded to the fold-node level.
+     - Own rows ``bias_lines`` (bias bench, every line at tt, ss and ff)
+       and ``bias_lines_mismatch`` (8 samples), and ``bias_hold``.
    * - 19
      - The integrator cells were written by a script, with the reasons
        for sizes on side p only.
