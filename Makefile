@@ -1,17 +1,28 @@
 # Skalder build and test
 PYTHON ?= python3
 IVERILOG ?= iverilog
+PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all model rtl unit signoff pending main crossings test clean
+.PHONY: all model rtl layout layout-png unit signoff pending main crossings test clean
 
-all: model rtl
+all: model rtl layout
 
 model: build/model/ladder_design.inc
 
 build/model/ladder_design.inc: model/ladder_design.py
 	mkdir -p build/model
 	$(PYTHON) model/ladder_design.py --include $@
+
+# drawn si_int1, written by a klayout.db script (PYTHON_EXE has the klayout module)
+layout: build/gds/si_int1.gds
+
+build/gds/si_int1.gds: layout/si_int1.py cells/si_int1.spice cells/sc_cmfb.spice
+	$(PYTHON_EXE) layout/si_int1.py
+
+# the committed picture of the drawn cell
+layout-png: layout/si_int1.py
+	$(PYTHON_EXE) layout/si_int1.py --out build/png/si_int1.gds --png doc/si_int1_layout.png
 
 rtl: build/rtl/trim_sar_cosim.vvp
 

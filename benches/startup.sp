@@ -26,10 +26,28 @@ cloadn outn 0 200f
 
 xdut vdd 0 inp inn outp outn iref clk rst_n trim_done skalder_top
 
+* si_int1's storage currents through replicas
+* Extraction renames the drawn cell's devices and keeps its nets, so each storage device
+* is copied here with its own gate and drain voltages and read through an ammeter.
+erg1p rg1p 0 xdut.xint1.g1_p 0 1
+erg1n rg1n 0 xdut.xint1.g1_n 0 1
+erg2p rg2p 0 xdut.xint1.g2_p 0 1
+erg2n rg2n 0 xdut.xint1.g2_n 0 1
+erxp rxp 0 xdut.x1p 0 1
+erxn rxn 0 xdut.x1n 0 1
+xrep1p rd1p rg1p vdd vdd sky130_fd_pr__pfet_01v8 w=104 l=2 ad=30.16 as=30.16 pd=104.58 ps=104.58
+xrep1n rd1n rg1n vdd vdd sky130_fd_pr__pfet_01v8 w=104 l=2 ad=30.16 as=30.16 pd=104.58 ps=104.58
+xrep2p rd2p rg2p vdd vdd sky130_fd_pr__pfet_01v8 w=104 l=2 ad=30.16 as=30.16 pd=104.58 ps=104.58
+xrep2n rd2n rg2n vdd vdd sky130_fd_pr__pfet_01v8 w=104 l=2 ad=30.16 as=30.16 pd=104.58 ps=104.58
+vrep1p rd1p rxp 0
+vrep1n rd1n rxn 0
+vrep2p rd2p rxp 0
+vrep2n rd2n rxn 0
+
 .control
 set num_threads=1
 save i(voutp) i(voutn) v(trim_done) v(rst_n)
-save @m.xdut.xint1.xstore1_p.msky130_fd_pr__pfet_01v8[id] @m.xdut.xint1.xstore1_n.msky130_fd_pr__pfet_01v8[id] @m.xdut.xint1.xstore2_p.msky130_fd_pr__pfet_01v8[id] @m.xdut.xint1.xstore2_n.msky130_fd_pr__pfet_01v8[id]
+save i(vrep1p) i(vrep1n) i(vrep2p) i(vrep2n)
 save @m.xdut.xint2.xstore1_p.msky130_fd_pr__pfet_01v8[id] @m.xdut.xint2.xstore1_n.msky130_fd_pr__pfet_01v8[id] @m.xdut.xint2.xstore2_p.msky130_fd_pr__pfet_01v8[id] @m.xdut.xint2.xstore2_n.msky130_fd_pr__pfet_01v8[id]
 save @m.xdut.xint3.xstore1_p.msky130_fd_pr__pfet_01v8[id] @m.xdut.xint3.xstore1_n.msky130_fd_pr__pfet_01v8[id] @m.xdut.xint3.xstore2_p.msky130_fd_pr__pfet_01v8[id] @m.xdut.xint3.xstore2_n.msky130_fd_pr__pfet_01v8[id]
 save @m.xdut.xint4.xstore1_p.msky130_fd_pr__pfet_01v8[id] @m.xdut.xint4.xstore1_n.msky130_fd_pr__pfet_01v8[id] @m.xdut.xint4.xstore2_p.msky130_fd_pr__pfet_01v8[id] @m.xdut.xint4.xstore2_n.msky130_fd_pr__pfet_01v8[id]
@@ -53,13 +71,13 @@ echo "offset_before_na = $&before"
 * si_int1 to si_int5, devices 1 and 2, sides p and n
 let stored = vector(20)
 
-meas tran stored0 find @m.xdut.xint1.xstore1_p.msky130_fd_pr__pfet_01v8[id] at=21.49u
+meas tran stored0 find i(vrep1p) at=21.49u
 let stored[0] = stored0
-meas tran stored1 find @m.xdut.xint1.xstore1_n.msky130_fd_pr__pfet_01v8[id] at=21.49u
+meas tran stored1 find i(vrep1n) at=21.49u
 let stored[1] = stored1
-meas tran stored2 find @m.xdut.xint1.xstore2_p.msky130_fd_pr__pfet_01v8[id] at=21.49u
+meas tran stored2 find i(vrep2p) at=21.49u
 let stored[2] = stored2
-meas tran stored3 find @m.xdut.xint1.xstore2_n.msky130_fd_pr__pfet_01v8[id] at=21.49u
+meas tran stored3 find i(vrep2n) at=21.49u
 let stored[3] = stored3
 meas tran stored4 find @m.xdut.xint2.xstore1_p.msky130_fd_pr__pfet_01v8[id] at=21.49u
 let stored[4] = stored4

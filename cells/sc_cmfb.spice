@@ -60,7 +60,4 @@ xshare2_tn_n tq_n pa ysn vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.
 xshare2_tn_p tq_n pab ysn vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xshare2_bn_n bq_n pa cm vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58
 xshare2_bn_p bq_n pab cm vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=4.58 ps=4.58
-
-* wire-load estimate
-cwire_cm cm vss 10f
 .ends

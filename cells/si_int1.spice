@@ -13,8 +13,6 @@ xinsteer_p inp pbb xp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=
 xinbyp_p inp pab vbyp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=4.58 ps=4.58
 xinsteer_n inn pbb xn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=4.58 ps=4.58
 xinbyp_n inn pab vbyp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=4.58 ps=4.58
-cwire_inp inp vss 30f $ wire-load estimate, pad to cell
-cwire_inn inn vss 30f $ wire-load estimate, pad to cell
 
 * storage pair, side p
 xstore1_p xp g1_p vdd vdd sky130_fd_pr__pfet_01v8 w=104 l=2 ad=30.16 as=30.16 pd=104.58 ps=104.58 $ 26 uA at 0.5 uA/sq, L=2 for matching
@@ -36,8 +34,6 @@ xdum2p_p g2_p pbe g2_p vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.61 as=0.61 
 
 * fold-node sink, side p
 xsink_p xp cmfb_in vss vss sky130_fd_pr__nfet_01v8 w=18 l=0.5 ad=5.22 as=5.22 pd=18.58 ps=18.58 $ all 72 uA under CMFB, 4 uA/um at L=0.5, short for little gate C
-cwire_xp xp vss 20f $ wire-load estimate
-cwire_y_p y_p vss 10f $ wire-load estimate
 
 * branch to si_int2, side p
 xcopy0_p bc0_p g2_p vdd vdd sky130_fd_pr__pfet_01v8 w=30.54 l=2 ad=8.86 as=8.86 pd=31.12 ps=31.12 $ K1 of the storage width, 61 um2 for offset
@@ -73,8 +69,6 @@ xdum2p_n g2_n pbe g2_n vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.61 as=0.61 
 
 * fold-node sink, side n
 xsink_n xn cmfb_in vss vss sky130_fd_pr__nfet_01v8 w=18 l=0.5 ad=5.22 as=5.22 pd=18.58 ps=18.58
-cwire_xn xn vss 20f $ wire-load estimate
-cwire_y_n y_n vss 10f $ wire-load estimate
 
 * branch to si_int2, side n
 xcopy0_n bc0_n g2_n vdd vdd sky130_fd_pr__pfet_01v8 w=30.54 l=2 ad=8.86 as=8.86 pd=31.12 ps=31.12

@@ -80,4 +80,5 @@ xbypass1_n bo1_n pbb vbyp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58
 
 * common-mode loop
 xcmfb vdd vss y_p y_n vref vbs cmfb_out pa pab pb pbb pse pseb sc_cmfb
+cwire_cm cmfb_out vss 10f $ wire-load estimate of the CMFB line
 .ends

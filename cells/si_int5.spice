@@ -88,4 +88,5 @@ xocopyc_n outn vbpc oc_n vdd sky130_fd_pr__pfet_01v8 w=39.94 l=0.5 ad=11.583 as=
 
 * common-mode loop
 xcmfb vdd vss y_p y_n vref vbs cmfb_out pa pab pb pbb pse pseb sc_cmfb
+cwire_cm cmfb_out vss 10f $ wire-load estimate of the CMFB line
 .ends
