@@ -74,14 +74,28 @@ The open rows and unbuilt parts, with their reasons, are listed in
 doc/design_review.rst the review's findings and what covers each, and
 doc/speed.rst the simulation cost.
 
+## Layout
+
+si_int1 with its CMFB is drawn by `layout/si_int1.py`, a klayout.db script
+that reads the devices' sizes and nets from the schematic, places the
+storage pairs (ABBAABBA), the branch mirrors and the branch sinks in common
+centroid with dummies at the ends, and routes with straight wires on metal1
+to metal4. `signoff/si_int1.toml` checks it in Magic (DRC) and netgen (LVS)
+and simulates its capacitance-only extraction. Every bench that uses
+si_int1, the whole circuit included, simulates the extracted cell. The cell
+is 71,668 um2. `make layout-png` writes the picture below.
+
+![si_int1 layout](doc/si_int1_layout.png)
+
 ## Tools
 
 The project needs the `signoff` command, which runs every bench at the
 corners of the specification and judges each figure. Only a run whose last
 line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that
 failed is on the list of open items in `signoff/pending`. It also needs
-ngspice 45 with XSPICE and d_cosim, Icarus Verilog, GNU make and Python 3
-with NumPy. The SKY130 PDK is found under `$PDK_ROOT`.
+ngspice 45 with XSPICE and d_cosim, Icarus Verilog, GNU make, Python 3
+with NumPy, and a Python with the klayout module (`PYTHON_EXE`) for the
+layout. Magic and netgen are called by `signoff`. The SKY130 PDK is found under `$PDK_ROOT`.
 
 ## Commands
 
@@ -103,6 +117,7 @@ d_cosim), run the unit tests, run `signoff run` on each configuration in
 | cells/ | one SPICE subcircuit a block |
 | benches/ | ngspice decks, one a figure group, and the output measurements |
 | rtl/ | trim_sar in SystemVerilog and its d_cosim wrapper |
+| layout/ | the klayout.db script of the drawn si_int1 |
 | model/ | the sampled-data ladder design (generates `benches/ladder_design.inc`) and the integrators' sizing table |
 | signoff/ | the sign-off configuration, the locked limits and the open items |
 | tests/ | unit tests, test cases and planted faults |
