@@ -278,3 +278,36 @@ control the low-frequency loop gain is 5.4 to 6.9 dB, the loop crosses unity
 near 43 MHz, and the margin is 81.4 to 81.9 degrees with p1 held and 122 to
 126 degrees with p2 held at tt, ss and ff (cmfb_loop bench). In the gap the
 sense switches are open and the loop gain stays below -73 dB.
+
+CI time, attempts 1 to 3
+------------------------
+
+CI must finish within 30 minutes on 8 cores and about 5,000 s of CPU. The
+whole-circuit runs dominate: 17 of them (tone_100k and two_tone at three
+corners, startup at three corners and in 8 mismatch samples), about 2,500
+clocks, each clock 5 to 8 s of CPU with eight runs side by side.
+
+Attempt 1 ran every simulation at reltol 2e-4 instead of 1e-4, cut 18
+clocks from the startup record and aimed the planted si_int3 fault at a
+4-clock cell bench. ``.ci/run`` took 2,768 s and about 17,600 s of CPU
+(clean clone of a5cb5d1).
+
+Attempt 2 is the KLU solver, a quarter less CPU a clock with the same time
+points (doc/speed.rst). tone_100k at tt fell from 976 to 689 s of analysis
+time and startup from 1,121 to 908 s.
+
+Attempt 3 tried the tolerances that the charge on the held storage gates
+allows, on si_int3 alone and 30 clocks of the whole circuit. trtol 20
+moved the cell's growth a clock to 0.9994, about 0.4 dB of gain, device
+bypass to 0.9992, and abstol 1e-11 with vntol 1e-5 saved nothing, so none
+was kept. The lead-ins were read from the tone data of a full run instead
+of rerunning: a tone_100k window 3 us earlier keeps the gain within
+0.003 dB but moves THD by 2 dB, and a two_tone window 2 us earlier drops
+the rejection from 62.4 to 59.1 dB, so a shorter record would judge a
+transient rather than the filter, and neither was cut.
+
+What is left is set by the plan: the 100-clock wait before the trim and 8
+mismatch samples of the whole start-up, 1,300 clocks alone. At about 5.5 s
+a clock that is 7,000 s of CPU, more than the whole budget, so the row stays
+open with the wall time and CPU of the last clean-clone run in
+``signoff/pending``.
