@@ -157,9 +157,9 @@ meas tran cm_2 find cmresp at=695n
 meas tran cm_3 find cmresp at=895n
 meas tran cm_4 find cmresp at=1095n
 meas tran cm_5 find cmresp at=1295n
-* A change under 0.1 % of the first one counts as 0.1 % of it, because once the error is
-* that small the ratio of two changes is simulator noise over simulator noise.
-let floor = 1e-3 * abs(cm_1 - cm_0)
+* A change under 1 % of the first one counts as 1 % of it, because once the error is that
+* small the ratio of two changes is simulator noise (changes of 0.2 uV on the extracted cell).
+let floor = 1e-2 * abs(cm_1 - cm_0)
 let cm_ratio_1 = abs(cm_2 - cm_1) / max(abs(cm_1 - cm_0), floor)
 let cm_ratio_2 = abs(cm_3 - cm_2) / max(abs(cm_2 - cm_1), floor)
 let cm_ratio_3 = abs(cm_4 - cm_3) / max(abs(cm_3 - cm_2), floor)

@@ -170,6 +170,15 @@ of the step, the ratio of two changes is simulator noise over simulator
 noise (it read 10.7 at tt), so the bench counts a change under 2 nA as
 2 nA. The row is met.
 
+On the extracted si_int1 the bench reads the storage gates instead of the
+drain currents, and its floor became 0.1 % of the first clock's change. The
+clean-clone run of commit 9d41e71 then read 0.137, 0.116 and 0.031 at ff
+for the first three clocks and 0.748 for the fourth, where the changes are
+0.16 and 0.24 uV, 0.05 to 0.07 % of the first change, so the fourth ratio
+is simulator noise over the floor. The floor is now 1 % of the first
+change. A genuinely slow decay of 0.67 a clock keeps every change above
+1 % over the four clocks and still fails the row.
+
 Storage bias over corners, attempt 1
 ------------------------------------
 

@@ -104,10 +104,13 @@ CI
 
 CI simulates 17 whole-circuit runs: tone_100k and two_tone at three corners,
 and startup at three corners and in 8 mismatch samples, about 2,500 clocks
-in all, 1,800 of them in startup. In ``make test`` on a clean clone of commit
-a5cb5d1 each whole-circuit run took 890 to 940 s (tone_100k), 670 to 760 s
-(two_tone) and 1,040 to 1,240 s (startup) of analysis time, 6.4 to 7.6 s a
-clock, eight at a time. ``.ci/run`` took 2,768 s (46 minutes) of wall time
-and about 17,600 s of user CPU time in all, against the 30 minutes and
-5,000 s aimed at, so it would not land within 120 minutes on 2 cores. It
-stays on the list of open items (``ci-time``).
+in all, 1,800 of them in startup. signoff runs eight at a time. In the
+clean-clone ``.ci/run`` of commit 9d41e71, with si_int1 extracted and KLU,
+the three tone_100k runs took 3,098 s of analysis time, the three two_tone
+runs 2,456 s and the eleven startup runs 14,691 s, 8.0 to 9.0 s a clock with
+eight side by side, against 5.4 to 5.6 s a clock for the same decks with
+two or three beside them. The other benches took a few minutes between
+them. ``.ci/run`` took about 60 minutes of wall time (04:42 to 05:43 UTC),
+with three waves of whole-circuit runs, against the 30 minutes aimed at.
+The run time stays on the list of open items (``ci-time``), with the three
+attempts in doc/failures.rst.

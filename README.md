@@ -43,35 +43,55 @@ pins.
 
 ## Results
 
-These figures come from the full sign-off (`make test`, 46 minutes on 8
-cores) on a clean clone of commit a5cb5d1, at reltol 2e-4. All are
-schematic figures with junction areas and estimated wire loads. Nothing is
-extracted yet, and the model is not built. The whole sign-off's own table is
-left in `build/signoff/skalder/spec/table.md` by `make test`.
+These figures come from the clean-clone `.ci/run` of commit 9d41e71 (about
+60 minutes on 8 cores) at reltol 2e-4 with KLU, except cm_decay, which is
+from the run of the commit after it (the bench's noise floor, see
+doc/failures.rst). si_int1 is simulated as its capacitance-only extraction
+in every bench (marked extracted), and every other block as its schematic
+with junction areas and estimated wire loads. The model is not built. The
+whole sign-off's own table is left in `build/signoff/skalder/spec/table.md`.
 
-| Row | Limit | tt | ss | ff | State |
-|---|---|---|---|---|---|
-| gain_100k_typical | -0.5 to 0.5 dB | -0.009 dB | | | met |
-| gain_100k | -0.5 to 0.5 dB | -0.009 dB | +0.080 dB | -0.108 dB | met |
-| rejection_1m | at least 40 dB | 62.4 dB | 62.7 dB | 62.2 dB | met |
-| thd_100k | at most -40 dBc | -57.7 dBc | -53.5 dBc | -60.0 dBc | met |
-| power | at most 3.6 mW | 1.68 mW | | | met |
-| offset_trimmed | -100 to 100 nA | 39.3 nA | 35.4 nA | 42.6 nA | met |
-| offset_trimmed_mismatch | -100 to 100 nA, 8 samples | -393 to +213 nA | | | open |
-| trim_clocks | at most 200 | 147.1 | 147.1 | 147.1 | met |
-| comparator_offset | -30 to 30 nA | -10.0 nA | -0.03 nA | -0.05 nA | met |
-| comparator_offset_mismatch | -30 to 30 nA, 20 samples | 7 of 20 samples do not trip in the ramp | | | open |
-| settle | at most 80 ns | 64.5 ns | 65.7 ns | 65.6 ns | met (schematic) |
-| cmfb_phase_margin | at least 50 deg | 81.9 deg | 82.2 deg | 81.6 deg | met (schematic) |
-| headroom (1.8 V) | at least 0 mV | | 12.1 mV | | met |
-| headroom_low_supply (1.62 V, own) | at least 0 mV | | 11.1 mV | | met |
-| bias_hold (own) | -10 to 10 % | -5.5 % | -9.8 % | +10.6 % | open at ff |
-| cm_decay (own) | at most 0.5 | 0.669 | 0.640 | 0.688 | open |
-| branch_gain_si_int3 (own) | -5 to 5 % | -2.0 % | -3.0 % | -1.6 % | met |
+| Row | Limit | tt | ss | ff | Netlist | State |
+|---|---|---|---|---|---|---|
+| gain_100k_typical | -0.5 to 0.5 dB | -0.030 dB | | | extracted si_int1 | met |
+| gain_100k | -0.5 to 0.5 dB | -0.030 dB | +0.081 dB | -0.187 dB | extracted si_int1 | met |
+| rejection_1m | at least 40 dB | 62.2 dB | 62.5 dB | 62.0 dB | extracted si_int1 | met |
+| thd_100k | at most -40 dBc | -57.7 dBc | -54.9 dBc | -59.4 dBc | extracted si_int1 | met |
+| power | at most 3.6 mW | 1.74 mW | | | extracted si_int1 | met |
+| offset_trimmed | -100 to 100 nA | 12.6 nA | 13.5 nA | 12.2 nA | extracted si_int1 | met |
+| offset_trimmed_mismatch | -100 to 100 nA, 8 samples | -13.9 to +25.2 nA | | | extracted si_int1 | met |
+| offset_untrimmed_mismatch | printed | -473 to +424 nA | | | extracted si_int1 | stretch |
+| trim_clocks | at most 200 | 147.1 | 147.1 | 147.1 | extracted si_int1 | met |
+| comparator_offset | -30 to 30 nA | 0 nA | 0 nA | 0 nA | schematic | met |
+| comparator_offset_mismatch | -30 to 30 nA, 20 samples | 0 nA in every sample | | | schematic | met |
+| settle | at most 80 ns | 67.3 ns | 67.8 ns | 69.7 ns | extracted si_int1 | met |
+| settle_drawn (si_int1 configuration) | at most 80 ns | | 67.8 ns | | extracted si_int1 | met |
+| cmfb_phase_margin | at least 50 deg | 88.7 deg | 90.3 deg | 86.8 deg | extracted si_int1 | met |
+| headroom (1.8 V) | at least 0 mV | | 275.7 mV | | extracted si_int1 | met |
+| headroom_low_supply (1.62 V, own) | at least 0 mV | | 101.6 mV | | extracted si_int1 | met |
+| dynamic_range (stretch) | at least 60 dB | 43.0 dB | 43.0 dB | 43.0 dB | extracted si_int1 | missed, printed only |
+| bias_hold (own) | -10 to 10 % | -4.1 % | -8.7 % | +2.0 % | extracted si_int1 | met |
+| cm_decay (own) | at most 0.5 | 0.135 | 0.140 | 0.137 | extracted si_int1 | met |
+| bias_lines (own) | -10 to 10 % | -2.8 to +1.6 % | -3.9 to +0.5 % | -2.7 to +2.1 % | schematic | met |
+| bias_lines_mismatch (own) | -10 to 10 %, 8 samples | -4.2 to +7.9 % | | | schematic | met |
+| dac_steps (own) | -10 to 10 nA | -0.8 nA | -1.2 nA | -0.6 nA | schematic | met |
+| clock_gap (own) | at least 2 ns | 4.00 ns | 5.65 ns | 3.22 ns | schematic | met |
+| clock_early (own) | at least 1 ns | 1.95 ns | 2.88 ns | 1.56 ns | schematic | met |
+| trim_sequence (own) | -40 to 40 nA | 19 nA | 19 nA | 19 nA | schematic, behavioural sense path | met |
+| branch_gain_si_int3 (own) | -5 to 5 % | -1.7 % | -2.4 % | -1.3 % | schematic | met |
+
+The comparator figure is the offset that the two searches leave, so it is
+exactly zero on the bench's 10 nA grid; the sense path's own offset, which
+the searches cancel, reaches -560 to +390 nA in the mismatch samples. The
+drawn si_int1 alone (`signoff/si_int1.toml`) passes Magic DRC with no
+error, matches its schematic in netgen (99 devices, 27 ports) and settles in
+67.8 ns at ss on its extraction, where the drawn wiring adds 3,116 fF. The rows of the real-number model, the SAR bench and
+the OpenROAD flow are not built yet.
 
 The open rows and unbuilt parts, with their reasons, are listed in
 `signoff/pending`. doc/failures.rst keeps each attempt at a missed limit,
-doc/design_review.rst the review's findings and what covers each, and
+doc/design_review.rst the review's findings and what covers each,
+doc/crossings.rst the blocks at the crossings of the ranges, and
 doc/speed.rst the simulation cost.
 
 ## Layout
