@@ -1,9 +1,10 @@
 // Start-up offset trim: two six-bit successive-approximation searches, direct and crossed.
-// After reset release the DAC stays dumped for 100 clocks while the ladder settles. Then cal
-// rises and each bit, MSB first, gets a 4-clock slot, once with the outputs entering the sense
-// load direct and once crossed. The sense load's half-step shift and its own offset flip with
-// the crossing, so the final code in half units, c1 + c2 + 1, cancels both and leaves the
-// residual within half a step either side.
+// After reset release the DAC stays dumped for 66 clocks while the ladder settles. Then cal
+// rises with the DAC at mid-code, the sense load gets 4 clocks to charge, and each bit, MSB
+// first, gets a 2-clock slot, once with the outputs entering the sense load direct and once
+// crossed, with the same 4 clocks after the crossing. The sense load's half-step shift and its
+// own offset flip with the crossing, so the final code in half units, c1 + c2 + 1, cancels both
+// and leaves the residual within half a step either side. done rises on clock 97.
 module trim_sar (
   input  logic       clk,
   input  logic       rst_n,
@@ -15,11 +16,14 @@ module trim_sar (
   output logic       done
 );
 
-  localparam int WaitClocks = 100;
-  localparam int SlotClocks = 4;
+  // A 4 sigma offset entering at si_int2 or si_int4 needs 66 clocks to come within 10 nA
+  // (model/ladder_design.py --wait).
+  localparam int WaitClocks = 66;
+  localparam int SettleClocks = 4;
+  localparam int SlotClocks = 2;
 
   logic [6:0] wait_count;
-  logic [1:0] slot_count;
+  logic [2:0] slot_count;
   logic [5:0] trial;
   logic [5:0] search;
   logic [5:0] first;
@@ -42,23 +46,27 @@ module trim_sar (
       code       <= '0;
       enable     <= 1'b0;
       cal        <= 1'b0;
-      crossed      <= 1'b0;
+      crossed    <= 1'b0;
       done       <= 1'b0;
     end else if (!enable) begin
       // settling wait
       if (wait_count == 7'(WaitClocks - 1)) begin
-        enable <= 1'b1;
-        cal    <= 1'b1;
-        trial  <= 6'b100000;
-        search <= 6'b100000;
-        code   <= 7'b1000000;
+        enable     <= 1'b1;
+        cal        <= 1'b1;
+        trial      <= 6'b100000;
+        search     <= 6'b100000;
+        code       <= 7'b1000000;
+        slot_count <= 3'(SettleClocks + SlotClocks - 1);
       end else begin
         wait_count <= wait_count + 7'd1;
       end
     end else if (!done) begin
       // searches
-      slot_count <= slot_count + 2'd1;
-      if (slot_count == 2'(SlotClocks - 1)) begin
+      // Each slot counter is loaded with its slot's length less one and decides at zero.
+      if (slot_count != '0) begin
+        slot_count <= slot_count - 3'd1;
+      end else begin
+        slot_count <= 3'(SlotClocks - 1);
         if (trial[0]) begin
           // The search runs with the half unit off, and the final code adds it.
           if (crossed) begin
@@ -66,13 +74,14 @@ module trim_sar (
             code   <= 7'(first) + 7'(decided) + 7'd1;
             done   <= 1'b1;
             cal    <= 1'b0;
-            crossed  <= 1'b0;
+            crossed <= 1'b0;
           end else begin
-            first  <= decided;
-            search <= 6'b100000;
-            trial  <= 6'b100000;
-            code   <= 7'b1000000;
-            crossed  <= 1'b1;
+            first      <= decided;
+            search     <= 6'b100000;
+            trial      <= 6'b100000;
+            code       <= 7'b1000000;
+            crossed    <= 1'b1;
+            slot_count <= 3'(SettleClocks + SlotClocks - 1);
           end
         end else begin
           search <= decided | (trial >> 1);

@@ -7,6 +7,12 @@ module trim_sar_tb;
   localparam int ShiftNa = 40;
   localparam int RangeNa = 2520;
 
+  // the sequence that the ladder and sense load need
+  localparam int WaitClocks = 66;
+  localparam int SettleClocks = 4;
+  localparam int SlotClocks = 2;
+  localparam int MaxDoneClock = 100;
+
   logic       clk = 1'b0;
   logic       rst_n = 1'b1;
   logic       cmp;
@@ -58,6 +64,8 @@ module trim_sar_tb;
     logic [5:0] first;
     logic       second;
     logic [6:0] expected;
+    int         decision_at[12];
+    int         next;
 
     offset_na = offset;
     sense_na = sense;
@@ -66,20 +74,24 @@ module trim_sar_tb;
     expect_outputs(7'd0, 1'b0, 1'b0, 1'b0, 1'b0, "in reset");
     rst_n = 1'b1;
 
-    // settling wait
-    for (int n = 1; n <= 99; n++) begin
+    // settling wait, DAC dumped
+    for (int n = 1; n < WaitClocks; n++) begin
       @(negedge clk);
       expect_outputs(7'd0, 1'b0, 1'b0, 1'b0, 1'b0, $sformatf("wait clock %0d", n));
     end
 
-    // direct search on clocks 100 to 123, crossed on 124 to 147
+    // Decision d is taken on rising edge decision_at[d] and shows at the next falling edge.
+    for (int d = 0; d < 12; d++)
+      decision_at[d] = WaitClocks - 1 + (d / 6 + 1) * SettleClocks + (d + 1) * SlotClocks;
+
     search = 6'b100000;
     trial = 6'b100000;
     first = '0;
     second = 1'b0;
-    for (int n = 100; n < 148; n++) begin
+    next = 0;
+    for (int n = WaitClocks; n <= decision_at[11]; n++) begin
       @(negedge clk);
-      if (n > 100 && (n - 100) % 4 == 0) begin
+      if (n - 1 == decision_at[next]) begin
         if (decide({search, 1'b0}, second, offset, sense) != second)
           search = search & ~trial;
         if (trial[0]) begin
@@ -91,6 +103,7 @@ module trim_sar_tb;
           trial = trial >> 1;
           search = search | trial;
         end
+        next++;
       end
       expect_outputs({search, 1'b0}, 1'b1, 1'b1, second, 1'b0, $sformatf("search clock %0d", n));
     end
@@ -100,7 +113,9 @@ module trim_sar_tb;
     if (decide({search, 1'b0}, second, offset, sense) != second)
       search = search & ~trial;
     expected = 7'(first) + 7'(search) + 7'd1;
-    expect_outputs(expected, 1'b1, 1'b0, 1'b0, 1'b1, "clock 148");
+    expect_outputs(expected, 1'b1, 1'b0, 1'b0, 1'b1, $sformatf("after clock %0d", decision_at[11]));
+    if (decision_at[11] > MaxDoneClock)
+      fail($sformatf("done on clock %0d, after clock %0d", decision_at[11], MaxDoneClock));
     repeat (20) begin
       @(negedge clk);
       expect_outputs(expected, 1'b1, 1'b0, 1'b0, 1'b1, "hold");
@@ -136,7 +151,7 @@ module trim_sar_tb;
     sense_na = 0;
     rst_n = 1'b0;
     @(negedge clk) rst_n = 1'b1;
-    repeat (130) @(negedge clk);
+    repeat (90) @(negedge clk);
     #7 rst_n = 1'b0;
     #1 if (code !== 7'd0 || enable !== 1'b0 || cal !== 1'b0 || crossed !== 1'b0 || done !== 1'b0)
       fail("asynchronous reset during search");
