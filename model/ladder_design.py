@@ -4,7 +4,9 @@
 Fits the integrator constants K1 to K5 of the five-pole LDI ladder, with the
 phasing of the switched-current cells and z^-1 terminations, to a 0.1 dB
 Chebyshev passband and a 280 kHz -3 dB point at a 5 MHz clock. Writes
-benches/ladder_design.inc, which the benches compare against.
+benches/ladder_design.inc, which the benches compare against. With --wait it
+prints the clocks that trim_sar must wait after reset for the untrimmed
+offset to settle.
 """
 
 import argparse
@@ -154,6 +156,125 @@ def lc_state_peaks(ripple_db=RIPPLE_DB):
     return peaks
 
 
+def clocks_within(a, injection, out_index, gain, tolerance):
+    """First clock from which the output of x[n+1] = A x[n] + injection stays within tolerance.
+
+    Clock n carries x[n+1], counted from x[0] = 0, and the tolerance is against the end value.
+    """
+    x_final = np.linalg.solve(np.eye(len(injection)) - a, injection)
+    y_final = gain * x_final[out_index]
+    radius = max(abs(np.linalg.eigvals(a)))
+    if radius >= 1:
+        raise ValueError("the recurrence does not settle")
+    # long enough for the slowest mode to fall a factor of 1e9 below the tolerance
+    horizon = int(math.ceil(math.log(tolerance * 1e-9 / max(abs(y_final), tolerance)) / math.log(radius))) + 10
+    x = np.zeros(len(injection))
+    last_outside = -1
+    for n in range(horizon):
+        x = a @ x + injection
+        if abs(gain * x[out_index] - y_final) >= tolerance:
+            last_outside = n
+    return last_outside + 1
+
+
+# state index of each cell in state_matrices (a1, a3, a5, b2, b4)
+CELL_STATE = {1: 0, 2: 3, 3: 1, 4: 4, 5: 2}
+
+
+def wait_clocks(k, offset=2.4e-6, tolerance=10e-9):
+    """Clocks for an output offset entering at each cell to come within tolerance, by cell.
+
+    The offset is a constant added to that cell's state every clock, scaled so that the
+    settled output offset is the given value (4 sigma of the untrimmed offset).
+    """
+    a, _ = state_matrices(k)
+    clocks = {}
+    for cell, index in CELL_STATE.items():
+        unit = np.zeros(5)
+        unit[index] = 1.0
+        settled = 2.0 * np.linalg.solve(np.eye(5) - a, unit)[2]
+        clocks[cell] = clocks_within(a, unit * offset / abs(settled), 2, 2.0, tolerance)
+    return clocks
+
+
+def steady_states(k, tones, sample_delay):
+    """State at clock 0 of the recurrence driven by the tones since long before.
+
+    Each tone (amplitude, frequency) is A sin(2 pi f t), sampled at n T + sample_delay.
+    """
+    a, b = state_matrices(k)
+    period = 1.0 / F_CLOCK
+    state = np.zeros(5)
+    for amplitude, frequency in tones:
+        z = np.exp(2j * np.pi * frequency * period)
+        phasor = amplitude * np.exp(2j * np.pi * frequency * sample_delay)
+        state += np.imag(np.linalg.solve(z * np.eye(5) - a, b) * phasor)
+    return state
+
+
+def start_correction(k, tones, clocks=30, sample_delay=93e-9, scales=np.linspace(0.95, 1.01, 7),
+                     weight=1e-5):
+    """Input samples added over the first clocks so that tones started at t = 0 leave no transient.
+
+    From a zero state the tones leave -A^M x_ss(0) at clock M. The correction c drives the
+    state by that much over clocks 1 to M - 1, and is zero on clock 0 so that the deck's
+    operating point sees no extra input. It is fitted over a spread of uniform K
+    scales, with a small weight on its size, because the transistors' K differ from the
+    design's by a few percent and an exact cancellation at the design K needs far larger inputs.
+    """
+    period = 1.0 / F_CLOCK
+    rows, targets = [], []
+    for scale in scales:
+        scaled = [value * scale for value in k]
+        a, b = state_matrices(scaled)
+        power = np.linalg.matrix_power(a, clocks)
+        targets.append(power @ steady_states(scaled, tones, sample_delay))
+        rows.append(np.column_stack([np.linalg.matrix_power(a, clocks - 1 - n) @ b
+                                     for n in range(1, clocks)]))
+    rows, targets = np.vstack(rows), np.concatenate(targets)
+    size = max(abs(amplitude) for amplitude, _ in tones)
+    fitted = np.linalg.solve(rows.T @ rows + weight * np.eye(clocks - 1), rows.T @ targets / size)
+    return np.concatenate([[0.0], fitted * size])
+
+
+def sampled_run(k, samples):
+    """Output (2 a5) of each clock for the given input samples, from a zero state."""
+    a, b = state_matrices(k)
+    state = np.zeros(5)
+    out = []
+    for value in samples:
+        state = a @ state + b * value
+        out.append(2.0 * state[2])
+    return np.array(out)
+
+
+# tone start corrections for the whole-circuit decks: name, tones (A, Hz)
+TONE_STARTS = {
+    "tone_start_100k": [(5.6569e-6, 100e3)],
+}
+
+
+def write_tone_start(path, k, step_at=150e-9, edge=2e-9):
+    """Subcircuits of PWL current sources, one a deck, holding each correction sample from
+    phase 2 of the clock before, so that it is flat while si_int1 samples its input."""
+    period = 1.0 / F_CLOCK
+    lines = ["* Skalder tone start corrections, generated by model/ladder_design.py; do not edit"]
+    for name, tones in TONE_STARTS.items():
+        correction = start_correction(k, tones)
+        points = [(0.0, correction[0])]
+        for n in range(1, len(correction) + 1):
+            level = correction[n] if n < len(correction) else 0.0
+            edge_start = (n - 1) * period + step_at
+            points += [(edge_start, correction[n - 1]), (edge_start + edge, level)]
+        lines.append(f".subckt {name} top bottom")
+        lines.append("istart top bottom pwl(")
+        lines += [f"+ {time:.4e} {value:.5e}" for time, value in points]
+        lines.append("+ )")
+        lines.append(f".ends {name}")
+    with open(path, "w") as out:
+        out.write("\n".join(lines) + "\n")
+
+
 def write_include(path, k, gains, ripple, f3):
     lines = [
         "* Skalder ladder design gains, generated by model/ladder_design.py; do not edit",
@@ -170,9 +291,19 @@ def write_include(path, k, gains, ripple, f3):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--include", default="benches/ladder_design.inc")
+    parser.add_argument("--tone-start", default=None, help="also write the tone start corrections")
+    parser.add_argument("--wait", action="store_true",
+                        help="print the start-up wait for a 2.4 uA offset at each cell and write nothing")
     args = parser.parse_args(argv)
 
     k = symmetric(fit())
+    if args.wait:
+        clocks = wait_clocks(k)
+        for cell, count in clocks.items():
+            print(f"offset entering si_int{cell}: within 10 nA after {count} clocks")
+        print(f"wait = {max(clocks.values())} clocks")
+        return 0
+
     ripple, f3, spread = measure(k)
     radius = max(abs(poles(k)))
     gains = {
@@ -188,6 +319,8 @@ def main(argv=None):
     print("LC prototype state peaks over input: " + ", ".join(f"{v:.3f}" for v in lc_state_peaks()))
     print("sampled state peaks over input (a1 b2 a3 b4 a5): " + ", ".join(f"{v:.3f}" for v in sampled_peaks))
     write_include(args.include, k, gains, ripple, f3)
+    if args.tone_start:
+        write_tone_start(args.tone_start, k)
     return 0
 
 
