@@ -4,15 +4,16 @@ IVERILOG ?= iverilog
 PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all model rtl layout layout-png unit signoff pending main crossings test clean
+.PHONY: all model rtl layout layout-png wait unit signoff pending main crossings test clean
 
 all: model rtl layout
 
-model: build/model/ladder_design.inc
+model: build/model/ladder_design.inc build/model/tone_start.inc
 
-build/model/ladder_design.inc: model/ladder_design.py
+build/model/ladder_design.inc build/model/tone_start.inc: model/ladder_design.py
 	mkdir -p build/model
-	$(PYTHON) model/ladder_design.py --include $@
+	$(PYTHON) model/ladder_design.py --include build/model/ladder_design.inc \
+	  --tone-start build/model/tone_start.inc
 
 # drawn si_int1, written by a klayout.db script (PYTHON_EXE has the klayout module)
 layout: build/gds/si_int1.gds
@@ -24,24 +25,37 @@ build/gds/si_int1.gds: layout/si_int1.py cells/si_int1.spice cells/sc_cmfb.spice
 layout-png: layout/si_int1.py
 	$(PYTHON_EXE) layout/si_int1.py --out build/png/si_int1.gds --png doc/si_int1_layout.png
 
-rtl: build/rtl/trim_sar_cosim.vvp
+rtl: build/rtl/trim_sar_cosim.so
 
-build/rtl/trim_sar_cosim.vvp: rtl/trim_sar.sv rtl/trim_sar_cosim.sv
-	mkdir -p build/rtl
-	$(IVERILOG) -g2012 -o $@ $^
+# trim_sar for ngspice's d_cosim, verilated by ngspice's vlnggen script. Its shim calls the
+# model's eval() in ngspice's own thread; Icarus's shim (ivlng) hands over between two threads
+# and was seen to deadlock (doc/failures.rst). vlnggen names its output after a .v argument.
+build/rtl/trim_sar_cosim.so: rtl/trim_sar.sv rtl/trim_sar_cosim.sv
+	rm -rf build/rtl/verilator
+	mkdir -p build/rtl/verilator
+	cp rtl/trim_sar.sv build/rtl/verilator/trim_sar.sv
+	cp rtl/trim_sar_cosim.sv build/rtl/verilator/trim_sar_cosim.v
+	cd build/rtl/verilator && ngspice vlnggen +systemverilogext+v trim_sar_cosim.v trim_sar.sv > vlnggen.log 2>&1
+	cp build/rtl/verilator/trim_sar_cosim.so $@
 
 build/rtl/trim_sar_tb.vvp: rtl/trim_sar.sv tests/trim_sar_tb.sv
 	mkdir -p build/rtl
 	$(IVERILOG) -g2012 -o $@ $^
+
+# the start-up wait that the sampled design needs
+wait:
+	$(PYTHON) model/ladder_design.py --wait
 
 # measurement, ladder and SAR unit tests
 unit: build/rtl/trim_sar_tb.vvp
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
 	vvp -n build/rtl/trim_sar_tb.vvp
 
-# the whole sign-off, one run a configuration
+# the whole sign-off, one run a configuration, as many simulations side by side as the CPU quota
+# allows (tools/cores.py); signoff's own default counts the affinity mask alone
 signoff: all
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@jobs=$$($(PYTHON) tools/cores.py) || exit 1; echo "signoff runs $$jobs simulations side by side"; \
+	status=0; for config in $(CONFIGS); do signoff run -j $$jobs $$config || status=1; done; exit $$status
 
 pending:
 	@echo "Open items (signoff/pending):"

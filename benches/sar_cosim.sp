@@ -13,10 +13,10 @@ Rrst rst_src rst_n 1k
 
 * logic through the bridges
 * d_cosim takes vector bits MSB first, so cmp (in[2]) and done (out[10]) are listed first.
-* Build the vvp first (iverilog -g2012 -o build/trim_sar_cosim.vvp rtl/trim_sar_cosim.sv rtl/trim_sar.sv).
+* Build the verilated model first (make rtl).
 .model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p
 .model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
-.model sar d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/trim_sar_cosim.vvp"]
+.model sar d_cosim simulation="$ROOT/build/rtl/trim_sar_cosim.so"
 aadc [clk rst_n cmp_d] [clk_l rst_l cmp_l] to_logic
 asar [cmp_l rst_l clk_l] [done_l cross_l cal_l enable_l code_l6 code_l5 code_l4 code_l3 code_l2 code_l1 code_l0] sar
 adac [code_l0 code_l1 code_l2 code_l3 code_l4 code_l5 code_l6 enable_l cal_l cross_l done_l]
@@ -55,23 +55,26 @@ Cdone done 0 100f
 .control
 set num_threads=1
 save v(vdd) v(level_na) v(done) v(cal) v(enable) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(cross)
-tran 1n 31u
+tran 1n 20.4u
 
 * hand-back and final code
 let half = vecmax(v(vdd)) / 2
 meas tran t_done when v(done)=$&half rise=1
 meas tran t_cal when v(cal)=$&half rise=1
 meas tran t_cross when v(cross)=$&half rise=1
-meas tran b0 find v(code0) at=30.9u
-meas tran b1 find v(code1) at=30.9u
-meas tran b2 find v(code2) at=30.9u
-meas tran b3 find v(code3) at=30.9u
-meas tran b4 find v(code4) at=30.9u
-meas tran b5 find v(code5) at=30.9u
-meas tran b6 find v(code6) at=30.9u
-meas tran residual_na find v(level_na) at=30.9u
-meas tran en_end find v(enable) at=30.9u
-meas tran cal_end find v(cal) at=30.9u
+
+* final state, 300 ns after trim_done
+let read_at = t_done + 300n
+meas tran b0 find v(code0) at=$&read_at
+meas tran b1 find v(code1) at=$&read_at
+meas tran b2 find v(code2) at=$&read_at
+meas tran b3 find v(code3) at=$&read_at
+meas tran b4 find v(code4) at=$&read_at
+meas tran b5 find v(code5) at=$&read_at
+meas tran b6 find v(code6) at=$&read_at
+meas tran residual_na find v(level_na) at=$&read_at
+meas tran en_end find v(enable) at=$&read_at
+meas tran cal_end find v(cal) at=$&read_at
 
 * clocks counted from the first rising edge after reset release (400 ns)
 let done_clock = floor((t_done - 400e-9) / 200e-9) + 1

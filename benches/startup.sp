@@ -1,13 +1,10 @@
 Skalder startup: supply ramp, reset release, offset trim with the input at zero
 .include $ROOT/cells/skalder_top.spice
+.include $ROOT/benches/whole_circuit.inc
 
 * supply ramps over 1 us, reset released at 1.55 us, clock 0 of the trim at 1.6 us
 vdd vdd 0 pwl(0 0 1u {vdd})
 vbench vbench 0 pwl(0 0 1u {vdd})
-vclk clk_src 0 pulse(0 {vdd} 0 1n 1n 99n 200n)
-rclk clk_src clk 1k
-* The reference stops pushing with less than 100 mV across it, as a real source would.
-biref vbench iref i = 10u * min(1, max(0, v(vbench, iref) / 0.1))
 vrst rst_src 0 pwl(0 0 1.55u 0 1.551u {vdd})
 rrst rst_src rst_n 1k
 
@@ -15,16 +12,6 @@ rrst rst_src rst_n 1k
 ipd vbench inp 10u
 cpd inp 0 1p
 irep vbench inn 10u
-
-* next stage
-voutp outp outp_load 0
-voutn outn outn_load 0
-xloadp outp_load outp_load 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xloadn outn_load outn_load 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-cloadp outp 0 200f
-cloadn outn 0 200f
-
-xdut vdd 0 inp inn outp outn iref clk rst_n trim_done skalder_top
 
 * si_int1's storage currents through replicas
 * Extraction renames the drawn cell's devices and keeps its nets, so each storage device
@@ -46,70 +33,98 @@ vrep2n rd2n rxn 0
 
 .control
 set num_threads=1
-save i(voutp) i(voutn) v(trim_done) v(rst_n)
+save i(voutp) i(voutn) v(trim_done) v(rst_n) v(xdut.cal)
 save i(vrep1p) i(vrep1n) i(vrep2p) i(vrep2n)
 save @m.xdut.xint2.xstore1_p.msky130_fd_pr__pfet_01v8[id] @m.xdut.xint2.xstore1_n.msky130_fd_pr__pfet_01v8[id] @m.xdut.xint2.xstore2_p.msky130_fd_pr__pfet_01v8[id] @m.xdut.xint2.xstore2_n.msky130_fd_pr__pfet_01v8[id]
 save @m.xdut.xint3.xstore1_p.msky130_fd_pr__pfet_01v8[id] @m.xdut.xint3.xstore1_n.msky130_fd_pr__pfet_01v8[id] @m.xdut.xint3.xstore2_p.msky130_fd_pr__pfet_01v8[id] @m.xdut.xint3.xstore2_n.msky130_fd_pr__pfet_01v8[id]
 save @m.xdut.xint4.xstore1_p.msky130_fd_pr__pfet_01v8[id] @m.xdut.xint4.xstore1_n.msky130_fd_pr__pfet_01v8[id] @m.xdut.xint4.xstore2_p.msky130_fd_pr__pfet_01v8[id] @m.xdut.xint4.xstore2_n.msky130_fd_pr__pfet_01v8[id]
 save @m.xdut.xint5.xstore1_p.msky130_fd_pr__pfet_01v8[id] @m.xdut.xint5.xstore1_n.msky130_fd_pr__pfet_01v8[id] @m.xdut.xint5.xstore2_p.msky130_fd_pr__pfet_01v8[id] @m.xdut.xint5.xstore2_n.msky130_fd_pr__pfet_01v8[id]
-tran 1n 32.5u
+tran 1n 22.2u
 let start = 1.6u
 let idiff = (i(voutp) - i(voutn)) * 1e9
 
-* untrimmed: clocks 90 to 99 after reset release, end of the held phase
-let before = 0
+* end of the wait: cal rises on clock 65, the 66th edge after reset release, and the
+* outputs leave the pins
+meas tran cal_at when v(xdut.cal)=0.9 rise=1
+let cal_clock = floor((cal_at - start) / 200n)
+echo "cal_clock = $&cal_clock"
+
+* untrimmed, clock by clock to the end of the wait, at the end of the held phase
+let before_clocks = vector(cal_clock)
 let n = 0
-while n < 10
-  let instant = start + (90 + n) * 200n + 90n
-  meas tran sample find idiff at=$&instant
-  let before = before + sample / 10
+while n < cal_clock
+  let instant = start + n * 200n + 90n
+  meas tran clock_sample find idiff at=$&instant
+  let before_clocks[n] = clock_sample
+  let n = n + 1
+end
+
+* offset_before_na is the mean of the last five clocks of the wait. The clock from which the
+* offset stays within 10 nA of that figure shows how much of the wait the ladder needed.
+let before = mean(before_clocks[cal_clock - 5, cal_clock - 1])
+let settled_clock = 0
+let n = 0
+while n < cal_clock
+  if abs(before_clocks[n] - before) >= 10
+    let settled_clock = n + 1
+  end
   let n = n + 1
 end
 echo "offset_before_na = $&before"
+echo "offset_settled_clock = $&settled_clock"
 
-* storage currents at the end of the wait, clock 99 (21.49 us), for bias_error_pct
+set simplot = $curplot
+setplot new
+let index = vector({$simplot}.cal_clock)
+let before_clocks = {$simplot}.before_clocks
+setscale index
+wrdata offset_before.dat before_clocks
+setplot $simplot
+
+* storage currents on the last clock of the wait, for bias_error_pct
 * si_int1 to si_int5, devices 1 and 2, sides p and n
+let bias_at = start + (cal_clock - 1) * 200n + 90n
 let stored = vector(20)
 
-meas tran stored0 find i(vrep1p) at=21.49u
+meas tran stored0 find i(vrep1p) at=$&bias_at
 let stored[0] = stored0
-meas tran stored1 find i(vrep1n) at=21.49u
+meas tran stored1 find i(vrep1n) at=$&bias_at
 let stored[1] = stored1
-meas tran stored2 find i(vrep2p) at=21.49u
+meas tran stored2 find i(vrep2p) at=$&bias_at
 let stored[2] = stored2
-meas tran stored3 find i(vrep2n) at=21.49u
+meas tran stored3 find i(vrep2n) at=$&bias_at
 let stored[3] = stored3
-meas tran stored4 find @m.xdut.xint2.xstore1_p.msky130_fd_pr__pfet_01v8[id] at=21.49u
+meas tran stored4 find @m.xdut.xint2.xstore1_p.msky130_fd_pr__pfet_01v8[id] at=$&bias_at
 let stored[4] = stored4
-meas tran stored5 find @m.xdut.xint2.xstore1_n.msky130_fd_pr__pfet_01v8[id] at=21.49u
+meas tran stored5 find @m.xdut.xint2.xstore1_n.msky130_fd_pr__pfet_01v8[id] at=$&bias_at
 let stored[5] = stored5
-meas tran stored6 find @m.xdut.xint2.xstore2_p.msky130_fd_pr__pfet_01v8[id] at=21.49u
+meas tran stored6 find @m.xdut.xint2.xstore2_p.msky130_fd_pr__pfet_01v8[id] at=$&bias_at
 let stored[6] = stored6
-meas tran stored7 find @m.xdut.xint2.xstore2_n.msky130_fd_pr__pfet_01v8[id] at=21.49u
+meas tran stored7 find @m.xdut.xint2.xstore2_n.msky130_fd_pr__pfet_01v8[id] at=$&bias_at
 let stored[7] = stored7
-meas tran stored8 find @m.xdut.xint3.xstore1_p.msky130_fd_pr__pfet_01v8[id] at=21.49u
+meas tran stored8 find @m.xdut.xint3.xstore1_p.msky130_fd_pr__pfet_01v8[id] at=$&bias_at
 let stored[8] = stored8
-meas tran stored9 find @m.xdut.xint3.xstore1_n.msky130_fd_pr__pfet_01v8[id] at=21.49u
+meas tran stored9 find @m.xdut.xint3.xstore1_n.msky130_fd_pr__pfet_01v8[id] at=$&bias_at
 let stored[9] = stored9
-meas tran stored10 find @m.xdut.xint3.xstore2_p.msky130_fd_pr__pfet_01v8[id] at=21.49u
+meas tran stored10 find @m.xdut.xint3.xstore2_p.msky130_fd_pr__pfet_01v8[id] at=$&bias_at
 let stored[10] = stored10
-meas tran stored11 find @m.xdut.xint3.xstore2_n.msky130_fd_pr__pfet_01v8[id] at=21.49u
+meas tran stored11 find @m.xdut.xint3.xstore2_n.msky130_fd_pr__pfet_01v8[id] at=$&bias_at
 let stored[11] = stored11
-meas tran stored12 find @m.xdut.xint4.xstore1_p.msky130_fd_pr__pfet_01v8[id] at=21.49u
+meas tran stored12 find @m.xdut.xint4.xstore1_p.msky130_fd_pr__pfet_01v8[id] at=$&bias_at
 let stored[12] = stored12
-meas tran stored13 find @m.xdut.xint4.xstore1_n.msky130_fd_pr__pfet_01v8[id] at=21.49u
+meas tran stored13 find @m.xdut.xint4.xstore1_n.msky130_fd_pr__pfet_01v8[id] at=$&bias_at
 let stored[13] = stored13
-meas tran stored14 find @m.xdut.xint4.xstore2_p.msky130_fd_pr__pfet_01v8[id] at=21.49u
+meas tran stored14 find @m.xdut.xint4.xstore2_p.msky130_fd_pr__pfet_01v8[id] at=$&bias_at
 let stored[14] = stored14
-meas tran stored15 find @m.xdut.xint4.xstore2_n.msky130_fd_pr__pfet_01v8[id] at=21.49u
+meas tran stored15 find @m.xdut.xint4.xstore2_n.msky130_fd_pr__pfet_01v8[id] at=$&bias_at
 let stored[15] = stored15
-meas tran stored16 find @m.xdut.xint5.xstore1_p.msky130_fd_pr__pfet_01v8[id] at=21.49u
+meas tran stored16 find @m.xdut.xint5.xstore1_p.msky130_fd_pr__pfet_01v8[id] at=$&bias_at
 let stored[16] = stored16
-meas tran stored17 find @m.xdut.xint5.xstore1_n.msky130_fd_pr__pfet_01v8[id] at=21.49u
+meas tran stored17 find @m.xdut.xint5.xstore1_n.msky130_fd_pr__pfet_01v8[id] at=$&bias_at
 let stored[17] = stored17
-meas tran stored18 find @m.xdut.xint5.xstore2_p.msky130_fd_pr__pfet_01v8[id] at=21.49u
+meas tran stored18 find @m.xdut.xint5.xstore2_p.msky130_fd_pr__pfet_01v8[id] at=$&bias_at
 let stored[18] = stored18
-meas tran stored19 find @m.xdut.xint5.xstore2_n.msky130_fd_pr__pfet_01v8[id] at=21.49u
+meas tran stored19 find @m.xdut.xint5.xstore2_n.msky130_fd_pr__pfet_01v8[id] at=$&bias_at
 let stored[19] = stored19
 
 * wrdata of a short vector needs a plot of its own with an index scale
@@ -121,20 +136,19 @@ setscale index
 wrdata storage_bias.dat stored
 setplot $simplot
 
-* trimmed: clocks 150 to 154, outputs back on the pins
+* trimmed: five clocks from the first whole clock after trim_done, outputs back on the pins
+meas tran done_at when v(trim_done)=0.9 rise=1
+let clocks = (done_at - start) / 200n
+echo "trim_clocks = $&clocks"
 let after = 0
 let n = 0
 while n < 5
-  let instant = start + (150 + n) * 200n + 90n
+  let instant = start + (ceil(clocks) + n) * 200n + 90n
   meas tran sample find idiff at=$&instant
   let after = after + sample / 5
   let n = n + 1
 end
 echo "offset_after_na = $&after"
-
-meas tran done_at when v(trim_done)=0.9 rise=1
-let clocks = (done_at - start) / 200n
-echo "trim_clocks = $&clocks"
 rusage time
 .endc
 .end

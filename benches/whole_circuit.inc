@@ -1,6 +1,5 @@
-* Skalder whole-circuit bench: supply, clock, reference and next stage
-vdd vdd 0 {vdd}
-vbench vbench 0 {vdd}
+* Skalder whole-circuit bench: clock, reference and next stage around skalder_top
+* Each deck sets its own supplies (vdd, vbench), reset and input.
 
 * 5 MHz clock through 1 kohm with 1 ns edges
 vclk clk_src 0 pulse(0 {vdd} 0 1n 1n 99n 200n)

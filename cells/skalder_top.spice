@@ -23,10 +23,10 @@ xdac vdd vss code0 code1 code2 code3 code4 code5 code6 enable idac o5p o5n trim_
 xsense vdd vss o5p o5n outp outn cmpp cmpn cal calb cross crossb isense p1 p1b p2 p2b sense_load
 xcomparator vdd vss cmpp cmpn p1eb cmp cmpb strongarm
 
-* trim logic in Icarus through d_cosim, behind real CMOS drivers
+* trim logic verilated (make rtl) through d_cosim, behind real CMOS drivers
 .model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p
 .model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
-.model sar d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/trim_sar_cosim.vvp"]
+.model sar d_cosim simulation="$ROOT/build/rtl/trim_sar_cosim.so"
 aadc [clkd rst_n cmp_d] [clk_l rst_l cmp_l] to_logic
 asar [cmp_l rst_l clk_l] [done_l cross_l cal_l enable_l code_l6 code_l5 code_l4 code_l3 code_l2 code_l1 code_l0] sar
 adac [code_l0 code_l1 code_l2 code_l3 code_l4 code_l5 code_l6 enable_l cal_l cross_l done_l]
