@@ -2,40 +2,13 @@ si_int3 output branches, current gain against the stored current
 
 * Gain is the change of each branch current over the change of device 2 across one input clock.
 
-* supply and bias
+.include $ROOT/benches/cell_bench.inc
+
+* supply, bias and phases
 vsup vdd 0 {vdd}
 vgnd vss 0 0
-iref vdd iref 10u
-xbias vdd vss iref vbn vbs vbc vbp vbpc vref vbyp idac isense bias_gen
-vdac idac 0 0.6
-vsense isense 0 0.6
-
-* bench phases, 1 ns edges through 100 ohm
-* p2 starts high so both storage gates see Y in the first clock.
-vp1 p1s 0 pulse(0 {vdd} 2n 1n 1n 95n 200n)
-vp1b p1bs 0 pulse({vdd} 0 2n 1n 1n 95n 200n)
-vp1e p1es 0 pulse(0 {vdd} 2n 1n 1n 92.5n 200n)
-vp1eb p1ebs 0 pulse({vdd} 0 2n 1n 1n 92.5n 200n)
-vp2 p2s 0 pulse({vdd} 0 198n 1n 1n 103n 200n)
-vp2b p2bs 0 pulse(0 {vdd} 198n 1n 1n 103n 200n)
-vp2e p2es 0 pulse({vdd} 0 195.5n 1n 1n 105.5n 200n)
-vp2eb p2ebs 0 pulse(0 {vdd} 195.5n 1n 1n 105.5n 200n)
-rp1 p1s p1 100
-rp1b p1bs p1b 100
-rp1e p1es p1e 100
-rp1eb p1ebs p1eb 100
-rp2 p2s p2 100
-rp2b p2bs p2b 100
-rp2e p2es p2e 100
-rp2eb p2ebs p2eb 100
-
-* CMFB sense enable, p1e OR p2e: high from each early rise to the early fall
-* One pulse each half clock. In the first clock, where p2e starts high, it also drops
-* in the 96.5 to 102 ns gap; that clock is start-up only.
-vpse pses 0 pulse({vdd} 0 95.5n 1n 1n 5.5n 100n)
-vpseb psebs 0 pulse(0 {vdd} 95.5n 1n 1n 5.5n 100n)
-rpse pses pse 100
-rpseb psebs pseb 100
+xbias vdd vss vbn vbs vbc vbp vbpc vref vbyp bench_bias
+xphases p1 p1b p1e p1eb p2 p2b p2e p2eb pse pseb clocked_phases
 
 * input: 10 uA differential for one clock, steered like a neighbour's branch
 * It is set and cleared in p2 while bypassed, so only the p1 at 603 ns stores it.

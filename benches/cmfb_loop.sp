@@ -1,25 +1,15 @@
 si_int1 common-mode loop gain, each phase state held
 
+.include $ROOT/benches/cell_bench.inc
+
 * supply and bias
 vsup vdd 0 {vdd}
 vgnd vss 0 0
-iref vdd iref 10u
-xbias vdd vss iref vbn vbs vbc vbp vbpc vref vbyp idac isense bias_gen
-vdac idac 0 0.6
-vsense isense 0 0.6
+xbias vdd vss vbn vbs vbc vbp vbpc vref vbyp bench_bias
 
 * held phases, on1 and on2 close the p1 and p2 switches
 .param on1=1 on2=0
-vp1 p1 0 {vdd*on1}
-vp1b p1b 0 {vdd*(1-on1)}
-vp1e p1e 0 {vdd*on1}
-vp1eb p1eb 0 {vdd*(1-on1)}
-vp2 p2 0 {vdd*on2}
-vp2b p2b 0 {vdd*(1-on2)}
-vp2e p2e 0 {vdd*on2}
-vp2eb p2eb 0 {vdd*(1-on2)}
-vpse pse 0 {vdd*max(on1, on2)}
-vpseb pseb 0 {vdd*(1-max(on1, on2))}
+xphases p1 p1b p1e p1eb p2 p2b p2e p2eb pse pseb held_phases on1={on1} on2={on2} sense={max(on1, on2)}
 
 * photodiode and replica on the input pins
 iinp vdd inp 10u

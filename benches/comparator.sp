@@ -25,17 +25,8 @@ Vsig vsig 0 {vdd}
 Ibias ibias vss 5u
 
 * phases, 200 ns period
-* p1eb rises 2 ns before p1 falls, so the decision is taken at the end of the valid phase.
-Vp1 p1src 0 PWL(0 0 2n 0 3n {vdd} 96n {vdd} 97n 0 200n 0) r=0
-Vp1b p1bsrc 0 PWL(0 {vdd} 2n {vdd} 3n 0 96n 0 97n {vdd} 200n {vdd}) r=0
-Vp2 p2src 0 PWL(0 0 101n 0 102n {vdd} 196n {vdd} 197n 0 200n 0) r=0
-Vp2b p2bsrc 0 PWL(0 {vdd} 101n {vdd} 102n 0 196n 0 197n {vdd} 200n {vdd}) r=0
-Vp1eb p1ebsrc 0 PWL(0 {vdd} 2n {vdd} 3n 0 94n 0 95n {vdd} 200n {vdd}) r=0
-Rp1 p1src p1 100
-Rp1b p1bsrc p1b 100
-Rp2 p2src p2 100
-Rp2b p2bsrc p2b 100
-Rp1eb p1ebsrc p1eb 100
+.include $ROOT/benches/cell_bench.inc
+xphases p1 p1b p2 p2b p1eb strobe_phases
 
 * cal held high, cross between the passes
 Vcal calsrc 0 {vdd}

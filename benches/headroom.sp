@@ -1,12 +1,11 @@
 si_int1 headroom, knee of the copied signal with the supply swept down
 
+.include $ROOT/benches/cell_bench.inc
+
 * supply and bias
 vsup vdd 0 {vdd}
 vgnd vss 0 0
-iref vdd iref 10u
-xbias vdd vss iref vbn vbs vbc vbp vbpc vref vbyp idac isense bias_gen
-vdac idac 0 0.6
-vsense isense 0 0.6
+xbias vdd vss vbn vbs vbc vbp vbpc vref vbyp bench_bias
 
 * phases held in p2, device 2 sampling, levels follow the supply
 vp1 p1 0 0
@@ -50,7 +49,10 @@ bcm cm 0 v = v(vbs) + (v(xint1.y_p) + v(xint1.y_n)) / 2 - v(vref)
 set num_threads=1
 let top = @vsup[dc]
 set top_s = $&top
-dc vsup $top_s 0.9 -0.002
+* The sweep stops at 1.2 V, 0.3 V below the lowest knee. Near 0.94 V the ideal reference and
+* input sources drive their nodes far past the rails, and at ss the solution there was only
+* found through ngspice's transient operating point.
+dc vsup $top_s 1.2 -0.002
 let signal = i(vo2p) - i(vo2n)
 let ratio = signal / signal[0]
 

@@ -1,25 +1,11 @@
 si_int1 settling, full-scale step from a neighbour branch on each phase, and common-mode decay
 
+.include $ROOT/benches/cell_bench.inc
+
 * bench copy: bias, si_int1 with photodiode and neighbour branch, si_int2 as load
 .subckt settle_copy vdd vss p1s p1bs p1es p1ebs p2s p2bs p2es p2ebs pses psebs cmstep=0
-
-* bias
-iref vdd iref 10u
-xbias vdd vss iref vbn vbs vbc vbp vbpc vref vbyp idac isense bias_gen
-vdac idac 0 0.6
-vsense isense 0 0.6
-
-* phases, 100 ohm each
-rp1 p1s p1 100
-rp1b p1bs p1b 100
-rp1e p1es p1e 100
-rp1eb p1ebs p1eb 100
-rp2 p2s p2 100
-rp2b p2bs p2b 100
-rp2e p2es p2e 100
-rp2eb p2ebs p2eb 100
-rpse pses pse 100
-rpseb psebs pseb 100
+xbias vdd vss vbn vbs vbc vbp vbpc vref vbyp bench_bias
+xfeeds p1s p1bs p1es p1ebs p2s p2bs p2es p2ebs pses psebs p1 p1b p1e p1eb p2 p2b p2e p2eb pse pseb phase_feeds
 
 * photodiode and replica on the input pins
 iinp vdd inp 10u
@@ -77,16 +63,7 @@ vgnd vss 0 0
 
 * bench phases, 1 ns edges
 * p1e and p2e both start high, so both storage devices are diode-connected at the operating point.
-vp1 p1s 0 pulse(0 {vdd} 2n 1n 1n 95n 200n)
-vp1b p1bs 0 pulse({vdd} 0 2n 1n 1n 95n 200n)
-vp1e p1es 0 pulse({vdd} 0 95.5n 1n 1n 105.5n 200n)
-vp1eb p1ebs 0 pulse(0 {vdd} 95.5n 1n 1n 105.5n 200n)
-vp2 p2s 0 pulse({vdd} 0 198n 1n 1n 103n 200n)
-vp2b p2bs 0 pulse(0 {vdd} 198n 1n 1n 103n 200n)
-vp2e p2es 0 pulse({vdd} 0 195.5n 1n 1n 105.5n 200n)
-vp2eb p2ebs 0 pulse(0 {vdd} 195.5n 1n 1n 105.5n 200n)
-vpse pses 0 pulse({vdd} 0 195.5n 1n 1n 5.5n 100n)
-vpseb psebs 0 pulse(0 {vdd} 195.5n 1n 1n 5.5n 100n)
+xsources p1s p1bs p1es p1ebs p2s p2bs p2es p2ebs pses psebs phase_sources early_start=1
 
 * reference copy, and a copy with a 2 uA common-mode step
 * We take the common-mode response as the difference of the two, because the slow

@@ -6,9 +6,12 @@ XMdiode ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=
 XMshift cmpn ibias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 40 nA half step into the cmpn side
 
 * pass to the pins while cal is low
-XMpassnp outp calb inp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The pins sit near 0.8 V on the next stage, where 2 um standard gates dropped 388 mV at an
+* 18.3 uA peak (ss, 1.62 V, -40 C). The NMOS halves are LVT like the load path below, and 8 um
+* of them still dropped 43 mV there.
+XMpassnp outp calb inp vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ 17 mV at that peak
 XMpasspp outp cal inp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMpassnn outn calb inn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMpassnn outn calb inn vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMpasspn outn cal inn vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * into the load while cal is high
