@@ -6,13 +6,14 @@ XMdiode ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=
 XMshift cmpn ibias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 40 nA half step into the cmpn side
 
 * pass to the pins while cal is low
-* The pins sit near 0.8 V on the next stage, where 2 um standard gates dropped 388 mV at an
-* 18.3 uA peak (ss, 1.62 V, -40 C). The NMOS halves are LVT like the load path below, and 8 um
-* of them still dropped 43 mV there.
-XMpassnp outp calb inp vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ 17 mV at that peak
-XMpasspp outp cal inp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMpassnn outn calb inn vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMpasspn outn cal inn vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The pins sit near 0.8 V on the next stage. At ss, 1.62 V and -40 C the two halves' thresholds add
+* up to more than the supply, so near mid-rail neither conducts well: 2 um standard gates dropped
+* 388 mV at an 18.3 uA peak, and 16 um LVT NMOS with a 2 um PMOS held the output within 0.1 % only
+* up to a pin at 0.867 V. The wide halves carry the current through that dead zone.
+XMpassnp outp calb inp vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 ad=13.92 as=13.92 pd=96.58 ps=96.58  $ compliance to 1.01 V at ss
+XMpasspp outp cal inp vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ takes over above the NMOS's reach
+XMpassnn outn calb inn vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 ad=13.92 as=13.92 pd=96.58 ps=96.58
+XMpasspn outn cal inn vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * into the load while cal is high
 * The load nodes sit near 0.76 V, where at ss, 1.62 V and -40 C neither half of a minimum gate

@@ -320,3 +320,50 @@ mismatch samples of the whole start-up, 1,300 clocks alone. At about 5.5 s
 a clock that is 7,000 s of CPU, more than the whole budget, so the row stays
 open with the wall time and CPU of the last clean-clone run in
 ``signoff/pending``.
+
+Pass gates to the pins at ss
+----------------------------
+
+sense_load's pass gates from si_int5's output to the pins were minimum
+transmission gates, 2 um a half. The pins sit on the next stage near
+0.8 V, where at ss (1.62 V, -40 C) both halves sit close to threshold. The
+sense_pass bench, which sinks an 18.3 uA peak (bias, full signal and full
+trim) through each gate into the next stage's diode, read a drop of 388 mV
+at ss: si_int5's output sat that far above the pin and lost the same
+compliance. 8 um LVT NMOS halves read 42.7 mV and 16 um ones 17.3 mV
+there, and the own row sense_pass_drop (at most 50 mV) was met with the
+16 um halves. The output-compliance bench then showed that this was not
+enough (next note).
+
+Output compliance at ss
+-----------------------
+
+The output-compliance bench holds si_int5 at full scale with the whole trim
+range on one pin and sweeps both pins together. The own row
+output_compliance asks that the pin range within which the differential
+output stays within 0.1 % of full scale covers the next stage's diode at
+10 uA +- 4.09 uA with 100 mV to spare. All runs below are ``signoff sim``
+of the bench on the working tree after 515ce5c.
+
+Attempt 1 is the pass gate of the note above, 16 um LVT NMOS and a 2 um
+PMOS half. The range at ss ended at 0.867 V against 0.79 V on the diode, a
+margin of 77 mV (396 and 637 mV at tt and ff). Probing the high end showed
+the output copy and its cascode in saturation throughout, and the pass
+gate's NMOS half off: the thresholds of the two halves, 0.78 and 1.04 V
+with body effect, add up to more than the supply, so near mid-rail neither
+half conducts well and si_int5's output rose 176 mV above the pin. Its
+copies' output resistance (about 24 nA/V) then used up the 5.66 nA
+window.
+
+Attempt 2 doubled the output copies' cascodes to w = 79.88, l = 1 (a scratch
+copy of si_int5). The margin at ss became 179 mV, but the copies' drain
+voltage fell and the output current with it, by about 1 % (7.96 to
+7.88 uA differential at ss), which moves the output's K5 gain. Not kept.
+
+Attempt 3 widened the pass gates instead, to 48 um LVT NMOS and 32 um
+PMOS halves, so that each half carries the current through the other's dead
+zone. The margin at ss became 220 mV (range 0.40 to 1.01 V), with 477 and
+637 mV at tt and ff, and the output current did not move. sense_pass reads
+5.2 mV of drop at ss and at most 0.29 nA of leakage to the pins while cal is
+high (ff), and the decision bench's figures are unchanged (0.29 nA at most).
+Kept.
