@@ -5,7 +5,9 @@ The plan was reviewed before design by reviewers who saw only the
 requirements and the plan (findings 1 to 13). The first whole-circuit join
 was then read and one deck of it run (14 to 19), and the changed plan was
 reviewed again (20 to 24, and the two cases A and B of a second reading).
-The missing noise bench (25) was taken up with the repairs.
+The missing noise bench (C) was taken up with the repairs. The landed
+whole circuit was then read at its corners and the changed plan reviewed
+once more (25 to 33).
 Each finding below has its failing case, its severity, the fix, and the test
 or run of this project that covers it. Where the part that covers it is not
 built yet, the row of ``signoff/pending`` that keeps it open is named
@@ -64,9 +66,14 @@ instead.
      - A wait of 32 clocks is 1.65 time constants of the slowest ladder
        mode, so the first decisions were off by up to 88 nA.
      - serious
-     - Wait 100 clocks, done at clock 148.
-     - ``tests/trim_sar_tb.sv`` (the 148-clock sequence); startup at every
-       corner (trim_clocks, offset_trimmed).
+     - A wait long enough for the slowest mode. First 100 clocks with
+       done at clock 148, now 66 clocks from the sampled design (finding
+       26) with done at clock 97.
+     - ``tests/trim_sar_tb.sv`` (the sequence clock by clock);
+       ``tests/test_ladder_design.py`` (the wait in the RTL covers the
+       sampled design's slowest entry); startup at every corner and in 8
+       samples (trim_clocks, offset_trimmed, and offset_settled_clock,
+       printed).
    * - 7
      - The CMFB loop had no probe port, and device parameters are
        renumbered in an extracted netlist.
@@ -224,7 +231,7 @@ instead.
        of si_int5 has settled, through p1, and every bench reads it at the
        end of p1. The README states this interval.
      - tone_100k and startup read at the end of p1 of each clock.
-   * - 25
+   * - C
      - No noise bench: the stretch row dynamic_range had no figure.
      - minor
      - .noise on si_int1 at each held sampling phase, the gate noise above
@@ -232,3 +239,81 @@ instead.
        estimate, labelled as such.
      - noise bench (stretch row ``dynamic_range``, printed, 42.4 dB at tt
        against 60 dB; the fold-node sinks give about 65 % of the noise).
+   * - 25
+     - The ladder's constants read about 2 % low on transistors, so the
+       -3 dB point sits near 272.6 to 275.9 kHz against 280 kHz, which the
+       rows at 100 kHz and 1 MHz do not see.
+     - serious
+     - Every branch within 1 % of its K at every corner, trimmed by width
+       against a branch bench on each cell.
+     - Not built yet: pending rows ``branch-gain-all-cells``,
+       ``si_int1-branch-gain`` and ``branch-bias-sinks``. Only si_int3 has
+       a branch bench today (own row ``branch_gain_si_int3``, -5 to 5 %).
+   * - 26
+     - The 11 start-up runs of 163 clocks took 14,600 of 19,928 s of
+       whole-circuit analysis, so CI could not land on 2 cores.
+     - serious
+     - A 66-clock wait from the sampled design (a 4 sigma offset at each
+       cell comes within 10 nA after 51 to 66 clocks) and 2-clock slots,
+       so trim_done rises on clock 97 and startup runs 111 clocks.
+     - ``model/ladder_design.py --wait`` (``make wait``) with its tests,
+       ``tests/trim_sar_tb.sv``, startup (trim_clocks, offset_trimmed at
+       every corner, offset_trimmed_mismatch in 8 samples, and the printed
+       offset_settled_clock), ``doc/speed.rst``.
+   * - 27
+     - The first decision was taken while the idle sense diodes charged,
+       an error of fixed sign after cal rises.
+     - serious
+     - cal rises with the DAC at mid-code 4 clocks before the first slot,
+       and the crossing gets the same 4 clocks.
+     - decision bench, own row ``decision_settle`` (every corner); the
+       bench also prints the error after 1 to 5 clocks, -13 to -16 nA
+       after one clock at tt and ff.
+   * - 28
+     - The CI budget did not hold by its own figures.
+     - serious
+     - About 1,850 whole-circuit clocks in CI, every whole-circuit run cut
+       to the clocks that its figures need (startup 111, tone_100k 85 with a
+       corrected tone start, two_tone 99.5), faults on short cell benches.
+     - ``doc/speed.rst`` with the clean-clone run's clocks, analysis time,
+       wall time and a 2-core estimate; pending row ``ci-time`` while the
+       30 minutes are missed.
+   * - 29
+     - The 2-clock slot's settling must be read at the SAR's decision
+       instant, about 295 ns after the code changes.
+     - minor
+     - Read at the strobe, 1 clock and 94 ns after the 1.28 uA bit 5
+       step.
+     - decision bench, own row ``decision_settle``.
+   * - 30
+     - A 2-bit slot counter compared with 1 is never cleared, and a
+       shorter start-up deck would read past its end.
+     - minor
+     - Each slot counter is loaded with its slot's length and decides at
+       zero. startup reads from the rise of cal and of trim_done, and its
+       record ends half a clock after its last read.
+     - ``tests/trim_sar_tb.sv``; startup.
+   * - 31
+     - A wait set from 8 mismatch samples would not cover the 4 sigma
+       offsets that the DAC is sized for.
+     - minor
+     - The wait comes from the sampled design with 2.4 uA at each cell.
+     - ``tests/test_ladder_design.py`` (60, 66, 62, 66 and 51 clocks for
+       si_int1 to si_int5, and the RTL's wait at least the longest).
+   * - 32
+     - sense_load's 2 um pass gates to the pins dropped 0.34 to 0.39 V at
+       ss, taken from the output copies' compliance.
+     - minor
+     - LVT NMOS halves, 16 um wide.
+     - sense_pass bench, own row ``sense_pass_drop`` (17.3 mV at ss);
+       output compliance bench (see ``signoff/pending`` while its row is
+       open).
+   * - 33
+     - The headroom bench's operating point was found only through
+       ngspice's transient fallback at ss.
+     - minor
+     - The sweep ends at 1.2 V, above the 0.94 V point where the ideal
+       sources drove their nodes past the rails. No run falls back now.
+     - headroom bench at tt and ss; the gmin stepping that signoff's
+       HSPICE compatibility mode still needs at most sweep points is the
+       pending row ``headroom-operating-point``.

@@ -41,6 +41,90 @@ trtol 20 shifted si_int3's growth to 0.9994 a clock (enough for about
 0.4 dB of gain), and abstol 1e-11 with vntol 1e-5 saved nothing. Device
 bypass moved the growth to 0.9992.
 
+Time step
+---------
+
+Every whole-circuit deck holds XSPICE devices (trim_sar's d_cosim and its
+bridges), and ngspice then lowers trtol from its default of 7 to 1 for the
+whole circuit ("Reducing trtol to 1 for xspice 'A' devices" in each log).
+The cell benches, on which the tolerances above were set, have no such
+device and run at 7. The sign-off sets ngspice's control variable
+``xtrtol`` to 7 (``[spice] init`` in signoff/skalder.toml), so every
+simulation has the same truncation-error control. The whole-circuit figures
+at tt with it are in the next section, beside those of the clean-clone run
+of f23dabf at trtol 1.
+
+Whole-circuit runs
+------------------
+
+Each whole-circuit run now simulates only the clocks that its figures need.
+The runs below are ``signoff sim signoff/skalder.toml BENCH --corner tt
+--samples 0`` on the working tree committed as 736cb39 (xtrtol 7, the
+verilated SAR, the LVT pass gates), four whole-circuit runs side by side
+with up to six cell runs beside them, so their CPU a clock (15 to 16 s) is
+about twice that of a quiet machine.
+
+startup runs 111 clocks instead of 163. trim_sar waits 66 clocks and
+finishes on clock 97 (``tests/trim_sar_tb.sv``), the deck reads the
+untrimmed offset over the five clocks before cal rises and the trimmed
+offset over the five clocks from the first whole clock after trim_done, and
+the record ends half a clock after its last read. At tt it read 12.36 nA
+trimmed, 97.09 clocks and -4.1 % of storage bias (12.6 nA, 147.09 clocks and
+-4.12 % in the clean-clone run of f23dabf), and the untrimmed offset of
+-7.28 nA stayed within 10 nA of its final figure from clock 20 on
+(``offset_settled_clock``), 45 clocks before the end of the wait. It took
+1,775 s of analysis time.
+
+two_tone keeps its stimulus and window (10 us of settling, samples from
+10.09 us) and ends at 19.9 us, just after its last sample, instead of
+20.2 us: 99.5 clocks. At tt it read 62.21 dB (62.2 dB at f23dabf), in
+1,575 s.
+
+tone_100k had a 5 us soft start and its one-period window from 15.09 us,
+127 clocks. A window from 10 us with that start would leave the ladder's
+slowest modes (radius 0.927, 269 kHz) in the record: the sampled design
+reads -53.8 dBc of transient in the harmonic bins there, against -68.5 dBc
+from 15 us. The tone now starts at full amplitude at t = 0, and a correction
+current over clocks 1 to 29 (``benches/tone_start.inc``, written by
+``model/ladder_design.py``) drives the ladder's state to the tone's steady
+state. It is fitted over uniform K scales of 0.95 to 1.01, because the
+transistors' constants differ from the design's by a few percent, and it
+peaks at 3.2 uA. In the sampled design the window from clock 35 then holds
+-73 dBc or less of transient at scales of 0.96 to 1.0
+(``tests/test_ladder_design.py``), and the run is 85 clocks. Both decks at
+tt:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 5 us soft start, window from 15.09 us (127 clocks)
+     - corrected start, window from 7.09 us (85 clocks)
+   * - gain_error_db
+     - -0.0376 dB
+     - -0.0410 dB
+   * - thd_dbc
+     - -57.80 dBc
+     - -59.31 dBc
+   * - power_mw
+     - 1.7403 mW
+     - 1.7403 mW
+   * - analysis time
+     - 1,951 s
+     - 1,364 s
+
+The gain moved by 0.003 dB. THD moved by 1.5 dB, more than the 1 dB by
+which a cut lead-in may move it, and the long run is the one that carries
+the transient. Subtracting the sampled design's own transient at a K scale
+of 0.981 (the transistors' uniform scale at tt) from each window gives
+-58.77 dBc for the long run and -59.16 dBc for the corrected one, 0.4 dB
+apart; at scales of 0.97 and 0.99 the two read -59.54 and -59.59 dBc, and
+-58.24 and -58.95 dBc. The corrected window read -59.19 to -60.29 dBc with
+its start moved between clocks 30 and 35, and the long one -57.80 to
+-58.02 dBc between 14.69 and 15.29 us. So the corrected start is kept, and
+the THD figures of earlier runs held up to about 1 dB of the ladder's
+transient.
+
 Clocks a run
 ------------
 
@@ -50,67 +134,32 @@ Clocks a run
    * - Bench
      - Circuit
      - Clocks
-     - CPU a run (tt, shared)
-     - CPU a clock
-   * - tone_100k
-     - whole circuit
-     - 127
-     - 976 s
-     - 7.7 s
-   * - two_tone
-     - whole circuit
-     - 101
-     - 787 s
-     - 7.8 s
    * - startup
      - whole circuit
-     - 163 (181 before the shorter lead-in)
-     - 1,121 s (in make test at a5cb5d1)
-     - 6.9 s
+     - 111 (163 before the shorter sequence)
+   * - tone_100k
+     - whole circuit
+     - 85 (127 before the corrected start)
+   * - two_tone
+     - whole circuit
+     - 99.5 (101 before)
    * - settle
      - si_int1 and si_int2 with bias_gen, two copies
      - 8
-     - 80 s
-     - 10 s
-   * - cmfb_loop
-     - si_int1 and si_int2, three .ac sweeps
-     - none
-     - 4 s
-     -
-   * - headroom
-     - si_int1 with bias_gen, two supplies
-     - .dc
-     - 43 s (tt), 105 s (ss)
-     -
    * - branch
      - si_int3 with bias_gen
      - 4
-     - 2 s
-     - 0.5 s
    * - comparator
      - sense_load and strongarm
      - 202
-     - 17 s
-     - 0.085 s
+   * - decision
+     - sense_load, strongarm, trim_dac and trim_io
+     - 21
+   * - compliance
+     - si_int5, bias_gen and sense_load, pins swept in 10 mV steps
+     - .dc (6 to 24 s)
 
-The startup bench now releases reset 2.4 us earlier (a 1 us supply ramp)
-and reads the trimmed offset at clocks 150 to 154, which cuts 18 of its
-181 clocks. The planted si_int3 fault reruns the 4-clock branch bench at
-three corners instead of the whole-circuit tone (29 minutes of CI before).
-No row, corner or sample was dropped.
+CI simulates 17 whole-circuit runs: startup at three corners and in 8
+mismatch samples (1,221 clocks), tone_100k and two_tone at three corners
+(255 and 299 clocks), 1,775 clocks in all against about 2,466 before.
 
-CI
---
-
-CI simulates 17 whole-circuit runs: tone_100k and two_tone at three corners,
-and startup at three corners and in 8 mismatch samples, about 2,500 clocks
-in all, 1,800 of them in startup. signoff runs eight at a time. In the
-clean-clone ``.ci/run`` of commit 9d41e71, with si_int1 extracted and KLU,
-the three tone_100k runs took 3,098 s of analysis time, the three two_tone
-runs 2,456 s and the eleven startup runs 14,691 s, 8.0 to 9.0 s a clock with
-eight side by side, against 5.4 to 5.6 s a clock for the same decks with
-two or three beside them. The other benches took a few minutes between
-them. ``.ci/run`` took about 60 minutes of wall time (04:42 to 05:43 UTC),
-with three waves of whole-circuit runs, against the 30 minutes aimed at.
-The run time stays on the list of open items (``ci-time``), with the three
-attempts in doc/failures.rst.
