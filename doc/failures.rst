@@ -367,3 +367,17 @@ zone. The margin at ss became 220 mV (range 0.40 to 1.01 V), with 477 and
 5.2 mV of drop at ss and at most 0.29 nA of leakage to the pins while cal is
 high (ff), and the decision bench's figures are unchanged (0.29 nA at most).
 Kept.
+
+CI time, attempt 4
+------------------
+
+The start-up sequence was shortened from the sampled design: a 66-clock wait
+and 2-clock slots with 4 clocks for the sense load after cal rises and after
+the crossing, so trim_done rises on clock 97 and startup runs 111 clocks
+instead of 163. tone_100k starts its tone with a correction that leaves no
+transient and runs 85 clocks instead of 127, two_tone ends after its last
+sample (99.5 clocks), and the whole circuit runs at xtrtol 7
+(doc/speed.rst). CI simulates 1,776 whole-circuit clocks instead of about
+2,466. The clean-clone ``.ci/run`` of d6a5ffb still took 4,320 s on 8 cores,
+on a day when a whole-circuit clock cost about twice its earlier analysis
+time, so the row stays open with that run's figures.

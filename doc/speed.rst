@@ -163,3 +163,44 @@ CI simulates 17 whole-circuit runs: startup at three corners and in 8
 mismatch samples (1,221 clocks), tone_100k and two_tone at three corners
 (255 and 299 clocks), 1,775 clocks in all against about 2,466 before.
 
+CI
+--
+
+The clean-clone ``.ci/run`` of d6a5ffb (8 cores, empty HOME) took 4,320 s
+of wall time (72 minutes), against the 30 minutes aimed at and the 60 of
+the plan's budget. ``../shared/tools/run-cost`` on its build/signoff gives
+1,776 whole-circuit clocks and 25,433 s of analysis time in all runs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Clocks a run
+     - Analysis time a run
+   * - startup
+     - tt, ss, ff and 8 samples
+     - 111
+     - 964 to 1,863 s
+   * - tone_100k
+     - tt, ss, ff
+     - 85
+     - 1,345 to 1,375 s
+   * - two_tone
+     - tt, ss, ff
+     - 100
+     - 1,512 to 1,607 s
+
+With eight whole-circuit runs side by side a clock cost 13 to 17 s of
+analysis time on this day, about twice the 8 to 9 s of the run of 9d41e71,
+and the last startup sample ran alone at 8.7 s a clock. The signoff spec
+stage took 3,918 s. The tone and two_tone runs went first and startup
+after them, so three startup samples ran in a last wave of their own; the
+startup bench is now listed first, so that the short runs fill the cores as
+the long ones end. For a 2-core machine, run-cost estimates 81 minutes for
+the whole-circuit runs at 5.5 s a clock two at a time. The other benches
+took 2,366 s of wall time between them (si_int1's own configuration 319 s,
+the settle bench 256 to 309 s a run), against the 1,500 s of CPU that the
+budget allows them, so a 2-core run would take about 100 minutes, inside
+the 120 minutes of a landing but with little to spare. The 30 minutes on 8 cores stay open (``ci-time`` in
+``signoff/pending``).

@@ -46,25 +46,28 @@ with the outputs back on the pins.
 
 ## Results
 
-These figures come from the clean-clone `.ci/run` of commit 9d41e71 (about
-60 minutes on 8 cores) at reltol 2e-4 with KLU, except cm_decay, which is
-from the run of the commit after it (the bench's noise floor, see
-doc/failures.rst). si_int1 is simulated as its capacitance-only extraction
-in every bench (marked extracted), and every other block as its schematic
-with junction areas and estimated wire loads. The model is not built. The
-whole sign-off's own table is left in `build/signoff/skalder/spec/table.md`.
+These figures come from the clean-clone `.ci/run` of commit d6a5ffb (8
+cores, empty HOME, 4,320 s), at reltol 2e-4 with KLU and xtrtol 7, with the
+SAR verilated for d_cosim. The rows of the output pins (sense_pass_drop at
+ss and ff, output_compliance) are from `signoff sim signoff/skalder.toml
+compliance sense_pass decision --corner tt,ss,ff` on the wider pass gates of
+d601f1c, which that run did not have. si_int1 is simulated as its
+capacitance-only extraction in every bench (marked extracted), and every
+other block as its schematic with junction areas and estimated wire loads.
+The model is not built. The whole sign-off's own table is left in
+`build/signoff/skalder/spec/table.md`.
 
 | Row | Limit | tt | ss | ff | Netlist | State |
 |---|---|---|---|---|---|---|
-| gain_100k_typical | -0.5 to 0.5 dB | -0.030 dB | | | extracted si_int1 | met |
-| gain_100k | -0.5 to 0.5 dB | -0.030 dB | +0.081 dB | -0.187 dB | extracted si_int1 | met |
-| rejection_1m | at least 40 dB | 62.2 dB | 62.5 dB | 62.0 dB | extracted si_int1 | met |
-| thd_100k | at most -40 dBc | -57.7 dBc | -54.9 dBc | -59.4 dBc | extracted si_int1 | met |
+| gain_100k_typical | -0.5 to 0.5 dB | -0.041 dB | | | extracted si_int1 | met |
+| gain_100k | -0.5 to 0.5 dB | -0.041 dB | +0.092 dB | -0.221 dB | extracted si_int1 | met |
+| rejection_1m | at least 40 dB | 62.2 dB | 62.5 dB | 62.2 dB | extracted si_int1 | met |
+| thd_100k | at most -40 dBc | -59.3 dBc | -56.1 dBc | -56.6 dBc | extracted si_int1 | met |
 | power | at most 3.6 mW | 1.74 mW | | | extracted si_int1 | met |
-| offset_trimmed | -100 to 100 nA | 12.6 nA | 13.5 nA | 12.2 nA | extracted si_int1 | met |
-| offset_trimmed_mismatch | -100 to 100 nA, 8 samples | -13.9 to +25.2 nA | | | extracted si_int1 | met |
-| offset_untrimmed_mismatch | printed | -473 to +424 nA | | | extracted si_int1 | stretch |
-| trim_clocks | at most 200 | 147.1 | 147.1 | 147.1 | extracted si_int1 | met |
+| offset_trimmed | -100 to 100 nA | 12.4 nA | 12.9 nA | 12.4 nA | extracted si_int1 | met |
+| offset_trimmed_mismatch | -100 to 100 nA, 8 samples | -18.4 to +7.0 nA | | | extracted si_int1 | met |
+| offset_untrimmed_mismatch | printed | -521 to +473 nA | | | extracted si_int1 | printed |
+| trim_clocks | at most 200 | 97.1 | 97.1 | 97.1 | extracted si_int1 | met |
 | comparator_offset | -30 to 30 nA | 0 nA | 0 nA | 0 nA | schematic | met |
 | comparator_offset_mismatch | -30 to 30 nA, 20 samples | 0 nA in every sample | | | schematic | met |
 | settle | at most 80 ns | 67.3 ns | 67.8 ns | 69.7 ns | extracted si_int1 | met |
@@ -73,19 +76,29 @@ whole sign-off's own table is left in `build/signoff/skalder/spec/table.md`.
 | headroom (1.8 V) | at least 0 mV | | 275.7 mV | | extracted si_int1 | met |
 | headroom_low_supply (1.62 V, own) | at least 0 mV | | 101.6 mV | | extracted si_int1 | met |
 | dynamic_range (stretch) | at least 60 dB | 43.0 dB | 43.0 dB | 43.0 dB | extracted si_int1 | missed, printed only |
-| bias_hold (own) | -10 to 10 % | -4.1 % | -8.7 % | +2.0 % | extracted si_int1 | met |
+| bias_hold (own) | -10 to 10 % | -4.1 % | -8.5 % | +1.9 % | extracted si_int1 | met |
 | cm_decay (own) | at most 0.5 | 0.135 | 0.140 | 0.137 | extracted si_int1 | met |
 | bias_lines (own) | -10 to 10 % | -2.8 to +1.6 % | -3.9 to +0.5 % | -2.7 to +2.1 % | schematic | met |
 | bias_lines_mismatch (own) | -10 to 10 %, 8 samples | -4.2 to +7.9 % | | | schematic | met |
+| decision_settle (own) | -10 to 10 nA | 0.11 nA | 0.03 nA | 0.28 nA | schematic | met |
+| sense_pass_drop (own) | at most 50 mV | 0.69 mV | 5.2 mV | 0.48 mV | schematic | met |
+| output_compliance (own) | at least 100 mV | 477 mV | 220 mV | 637 mV | schematic | met |
 | dac_steps (own) | -10 to 10 nA | -0.8 nA | -1.2 nA | -0.6 nA | schematic | met |
 | clock_gap (own) | at least 2 ns | 4.00 ns | 5.65 ns | 3.22 ns | schematic | met |
 | clock_early (own) | at least 1 ns | 1.95 ns | 2.88 ns | 1.56 ns | schematic | met |
 | trim_sequence (own) | -40 to 40 nA | 19 nA | 19 nA | 19 nA | schematic, behavioural sense path | met |
 | branch_gain_si_int3 (own) | -5 to 5 % | -1.7 % | -2.4 % | -1.3 % | schematic | met |
 
+The pins hold the differential output within 0.1 % of full scale for pin
+voltages from 0 to 1.22 V at tt, 0.40 to 1.01 V at ss (1.62 V, -40 C) and
+0 to 1.38 V at ff (1.98 V, 85 C), with si_int5 at full scale and the whole
+trim range on one pin (compliance bench). The next stage in the benches
+sits at 0.64 to 0.79 V over its swing of 10 uA +- 4.09 uA a pin.
+
 The comparator figure is the offset that the two searches leave, so it is
 exactly zero on the bench's 10 nA grid; the sense path's own offset, which
-the searches cancel, reaches -560 to +390 nA in the mismatch samples. The
+the searches cancel, reaches -710 to +490 nA in the mismatch samples
+(d6a5ffb), and takes that share of the DAC's +-2.52 uA range. The
 drawn si_int1 alone (`signoff/si_int1.toml`) passes Magic DRC with no
 error, matches its schematic in netgen (99 devices, 27 ports) and settles in
 67.8 ns at ss on its extraction, where the drawn wiring adds 3,116 fF. The rows of the real-number model, the SAR bench and
@@ -116,7 +129,9 @@ The project needs the `signoff` command, which runs every bench at the
 corners of the specification and judges each figure. Only a run whose last
 line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that
 failed is on the list of open items in `signoff/pending`. It also needs
-ngspice 45 with XSPICE and d_cosim, Icarus Verilog, GNU make, Python 3
+ngspice 45 with XSPICE, d_cosim and its vlnggen script, Verilator and a
+C++ compiler (trim_sar is verilated for d_cosim), Icarus Verilog (the
+SAR's unit bench), GNU make, Python 3
 with NumPy, and a Python with the klayout module (`PYTHON_EXE`) for the
 layout. Magic and netgen are called by `signoff`. The SKY130 PDK is found under `$PDK_ROOT`.
 
@@ -127,9 +142,17 @@ then a 100 kHz tone, with their figures printed.
 
     make main
 
-The tests build everything from source (the ladder design, the SAR for
-d_cosim), run the unit tests, run `signoff run` on each configuration in
-`signoff/` and print the open items. CI calls exactly this.
+The start-up wait that the sampled design needs, for a 4 sigma offset
+entering at each cell:
+
+    make wait
+
+The tests build everything from source (the ladder design and the tone
+start correction, the SAR for d_cosim), run the unit tests, run `signoff
+run` on each configuration in `signoff/` with as many simulations side by
+side as the CPU quota allows (`tools/cores.py`), and print the open items.
+CI calls exactly this. A clean-clone run took 72 minutes on 8 cores at
+d6a5ffb (doc/speed.rst).
 
     make test
 
@@ -141,7 +164,8 @@ d_cosim), run the unit tests, run `signoff run` on each configuration in
 | benches/ | ngspice decks, one a figure group, and the output measurements |
 | rtl/ | trim_sar in SystemVerilog and its d_cosim wrapper |
 | layout/ | the klayout.db script of the drawn si_int1 |
-| model/ | the sampled-data ladder design (generates `benches/ladder_design.inc`) and the integrators' sizing table |
+| model/ | the sampled-data ladder design (generates `benches/ladder_design.inc` and `benches/tone_start.inc`, and prints the start-up wait) and the integrators' sizing table |
+| tools/ | the count of cores the sign-off runs on |
 | signoff/ | the sign-off configuration, the locked limits and the open items |
 | tests/ | unit tests, test cases and planted faults |
 | doc/ | design review table, failures, simulation speed |
