@@ -67,7 +67,7 @@ main: all
 	signoff sim signoff/skalder.toml tone_100k --corner tt --samples 0
 
 # each block's shortest bench at the crossings of the supply, temperature and passive ranges
-CROSSING_BENCHES := bias clock dac comparator sar_cosim settle cmfb_loop branch
+CROSSING_BENCHES := bias clock dac comparator decision sense_pass compliance sar_cosim settle cmfb_loop branch
 CROSSINGS := ss_cold_high,ff_hot_low,ss_low_rc,ff_high_rc
 
 crossings: all

@@ -115,6 +115,24 @@ bench prints at that crossing.
      - -1.1 %
      - -2.4 %
      - -1.3 %
+   * - decision_settle (decision)
+     - -10 to 10 nA
+     - 0.02 nA
+     - 0.31 nA
+     - 0.03 nA
+     - 0.29 nA
+   * - sense_pass_drop (sense_pass)
+     - at most 50 mV
+     - 0.46 mV
+     - 1.03 mV
+     - 5.22 mV
+     - 0.48 mV
+   * - output_compliance (compliance)
+     - at least 100 mV
+     - 180 mV
+     - 463 mV
+     - 220 mV
+     - 637 mV
 
 The slowest settling is at ff_high_rc (69.1 ns), where the hot cascode's
 lower gm meets the larger capacitors, as the plan expected of fast and hot.
@@ -124,7 +142,12 @@ crossing and the direct and crossed ramps mirror each other on the same
 decision grid. The sense path's own offset, which the trim cancels, ranges
 from -20 to +10 nA there. The sar_cosim bench reads the same 19 nA
 everywhere because its sense path is behavioural and only trim_io is on
-transistors.
+transistors. The rows of the decision, sense_pass and compliance benches,
+and sar_cosim again with the shorter sequence, come from ``signoff sim
+benches/crossings.toml BENCH --corner`` with the four crossings on the cells
+of d601f1c. The tightest output compliance is at ss_cold_high, where the
+next stage's diode sits highest at the cold corner and the pins' range ends
+at the same place as at 1.62 V.
 
 Not run at the crossings: the whole-circuit benches (tone_100k, two_tone,
 startup), whose 100 to 160 clocks cost 15 to 20 minutes each, the headroom
