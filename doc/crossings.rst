@@ -145,9 +145,9 @@ everywhere because its sense path is behavioural and only trim_io is on
 transistors. The rows of the decision, sense_pass and compliance benches,
 and sar_cosim again with the shorter sequence, come from ``signoff sim
 benches/crossings.toml BENCH --corner`` with the four crossings on the cells
-of d601f1c. The tightest output compliance is at ss_cold_high, where the
-next stage's diode sits highest at the cold corner and the pins' range ends
-at the same place as at 1.62 V.
+of d601f1c. The tightest output compliance is at ss_cold_high, on the low
+side of the pins' range, which the higher supply lifts toward the next
+stage's diode.
 
 Not run at the crossings: the whole-circuit benches (tone_100k, two_tone,
 startup), whose 100 to 160 clocks cost 15 to 20 minutes each, the headroom

@@ -304,10 +304,11 @@ instead.
      - sense_load's 2 um pass gates to the pins dropped 0.34 to 0.39 V at
        ss, taken from the output copies' compliance.
      - minor
-     - LVT NMOS halves, 16 um wide.
-     - sense_pass bench, own row ``sense_pass_drop`` (17.3 mV at ss);
-       output compliance bench (see ``signoff/pending`` while its row is
-       open).
+     - LVT NMOS halves 48 um and PMOS halves 32 um wide, so that one half
+       conducts where the other's threshold leaves a dead zone.
+     - sense_pass bench, own row ``sense_pass_drop`` (5.2 mV at ss);
+       compliance bench, own row ``output_compliance`` (220 mV of margin
+       at ss, every corner and crossing met).
    * - 33
      - The headroom bench's operating point was found only through
        ngspice's transient fallback at ss.
