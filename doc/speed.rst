@@ -195,9 +195,9 @@ With eight whole-circuit runs side by side a clock cost 13 to 17 s of
 analysis time on this day, about twice the 8 to 9 s of the run of 9d41e71,
 and the last startup sample ran alone at 8.7 s a clock. The signoff spec
 stage took 3,918 s. The tone and two_tone runs went first and startup
-after them, so three startup samples ran in a last wave of their own; the
-startup bench is now listed first, so that the short runs fill the cores as
-the long ones end. For a 2-core machine, run-cost estimates 81 minutes for
+after them, so three startup samples ran in a last wave of their own.
+Listing startup first in signoff/skalder.toml did not change that order:
+the clean-clone run of e3454db also started the six tone runs first. For a 2-core machine, run-cost estimates 81 minutes for
 the whole-circuit runs at 5.5 s a clock two at a time. The other benches
 took 2,366 s of wall time between them (si_int1's own configuration 319 s,
 the settle bench 256 to 309 s a run), against the 1,500 s of CPU that the
