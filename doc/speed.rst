@@ -204,3 +204,7 @@ the settle bench 256 to 309 s a run), against the 1,500 s of CPU that the
 budget allows them, so a 2-core run would take about 100 minutes, inside
 the 120 minutes of a landing but with little to spare. The 30 minutes on 8 cores stay open (``ci-time`` in
 ``signoff/pending``).
+
+The clean-clone ``.ci/run`` of e3454db (the wider pass gates and the
+compliance bench) took 4,706 s (78 minutes) on 8 cores, with the same 1,776
+whole-circuit clocks and 26,704 s of analysis time in all runs.
