@@ -1,0 +1,416 @@
+#!/usr/bin/env python3
+"""Parameters of the Skalder real-number model from block simulations, and its figures.
+
+Each integrator cell is simulated alone at the corner (benches/model_blocks.sp) with a
+one-clock input pulse: small at the 5 MHz clock, large at the 5 MHz clock, and small at a
+fifth of the clock, where every phase settles. From one clock after the pulse we read each
+branch's gain, from the next its share left behind, and from the clock before it the branch's
+offset. The model (model/skalder_model.sv) then runs in Icarus.
+
+    model_params.py model       the model bench: parameters, response, cutoff_khz
+    model_params.py tone ...    the model on the tone bench's stimulus, model_error_db
+    model_params.py response    the model's full records from a parameter file (make records)
+"""
+
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+import tomllib
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "model"))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+
+import ladder_design  # noqa: E402
+from size_integrators import BIAS  # noqa: E402
+
+CLOCK = 200e-9
+SLOW_CLOCK = 1e-6
+SMALL = 2e-6
+# clock_gen's storage switches open about 10 ns after the clock edge: read 2 ns before that
+SAMPLE_DELAY = 8e-9
+
+# measured branches by cell, and the termination each cell feeds itself through
+BRANCHES = {1: ["12"], 2: ["21", "23"], 3: ["32", "34"], 4: ["43", "45"], 5: ["54", "56"]}
+TERMINATION = {1: ("11", "12"), 5: ("55", "54")}
+ALL_BRANCHES = ["11", "12", "21", "23", "32", "34", "43", "45", "54", "55", "56"]
+ODD = {1, 3, 5}
+
+# runs of the block deck: name, clock, pulse (0 small, 1 large)
+RUNS = [("small", CLOCK, 0), ("large", CLOCK, 1), ("slow", SLOW_CLOCK, 0)]
+
+
+class ModelError(Exception):
+    pass
+
+
+# design constants
+
+def design_k(include=os.path.join(ROOT, "benches", "ladder_design.inc")):
+    """K1 to K5 from the generated ladder design include."""
+    if not os.path.isfile(include):
+        raise ModelError(f"{include}: no such file")
+    values = {}
+    pattern = re.compile(r"^\.param\s+ladder_k([1-5])\s*=\s*(\S+)\s*$")
+    with open(include) as text:
+        for line in text:
+            found = pattern.match(line.strip())
+            if found:
+                values[int(found.group(1))] = float(found.group(2))
+    if sorted(values) != [1, 2, 3, 4, 5]:
+        raise ModelError(f"{include}: expected ladder_k1 to ladder_k5")
+    return [values[n] for n in range(1, 6)]
+
+
+def branch_constant(k, branch):
+    """Design constant of a branch: K of its source cell, twice K5 into the pins."""
+    source = int(branch[0])
+    return 2 * k[4] if branch == "56" else k[source - 1]
+
+
+# block deck
+
+def sample_times(cell, clock):
+    """End of the valid phase of a cell's branches, the clock before the pulse and three after."""
+    first = 3.0 if cell in ODD else 3.5
+    return [(first + n) * clock + SAMPLE_DELAY for n in range(4)]
+
+
+def control_lines():
+    lines = [".control", "set num_threads=1"]
+    saves = " ".join(f"i(vd{b}p) i(vd{b}n)" for bs in BRANCHES.values() for b in bs)
+    lines.append(f"save {saves}")
+    for run, clock, large in RUNS:
+        lines.append(f"alterparam tclk = {clock:.4g}")
+        lines.append(f"alterparam amp_scale = {large}")
+        lines.append("reset")
+        lines.append(f"tran 1n {6.6 * clock:.4g}")
+        for cell, branches in BRANCHES.items():
+            for b in branches:
+                lines.append(f"let y{b} = i(vd{b}p) - i(vd{b}n)")
+                for n, at in enumerate(sample_times(cell, clock)):
+                    lines.append(f"meas tran m{b}_{n} find y{b} at={at:.6g}")
+                    lines.append(f'echo "sample {run} {b} {n} $&m{b}_{n}"')
+        lines.append("destroy all")
+    lines += ["rusage time", ".endc", ".end"]
+    return lines
+
+
+def block_deck(header, netlist, body=os.path.join(ROOT, "benches", "model_blocks.sp")):
+    with open(body) as text:
+        lines = text.read().splitlines()
+    title, rest = lines[0], lines[1:]
+    return "\n".join([title, f".include {header}", f".include {netlist}"] + rest + control_lines()) + "\n"
+
+
+def parse_samples(text):
+    """Samples printed by the block deck: {(run, branch): [y0, y1, y2, y3]}."""
+    found = {}
+    for line in text.splitlines():
+        if not line.startswith("sample "):
+            continue
+        fields = line.split()
+        if len(fields) != 5:
+            raise ModelError(f"unreadable sample line: {line!r}")
+        _, run, branch, index, value = fields
+        try:
+            found[(run, branch, int(index))] = float(value)
+        except ValueError:
+            raise ModelError(f"unreadable sample line: {line!r}")
+    samples = {}
+    for run, _, _ in RUNS:
+        for branches in BRANCHES.values():
+            for b in branches:
+                try:
+                    samples[(run, b)] = [found[(run, b, n)] for n in range(4)]
+                except KeyError:
+                    raise ModelError(f"no samples of branch {b} in run {run}")
+    return samples
+
+
+# derivation
+
+def derive(samples, k, large=None):
+    """Model parameters from the block samples. large: each cell's large pulse (A)."""
+    large = large or {cell: bias * 1e-6 for cell, bias in BIAS.items()}
+    params = {f"k_{n}": k[n - 1] for n in range(1, 6)}
+    for cell, branches in BRANCHES.items():
+        settle_ratios, compression_ratios, retentions = [], [], []
+        for b in branches:
+            slow = samples[("slow", b)]
+            small = samples[("small", b)]
+            big = samples[("large", b)]
+            step = slow[1] - slow[0]
+            if step == 0:
+                raise ModelError(f"branch {b}: no response to the pulse")
+            sign = math.copysign(1.0, step)
+            gain_slow = sign * step / SMALL
+            gain_fast = sign * (small[1] - small[0]) / SMALL
+            gain_large = sign * (big[1] - big[0]) / large[cell]
+            if gain_slow <= 0 or gain_fast <= 0 or gain_large <= 0:
+                raise ModelError(f"branch {b}: the three runs disagree in sign")
+            params[f"copy_error_{b}"] = 1.0 - gain_slow / branch_constant(k, b)
+            params[f"offset_{b}"] = sign * small[0]
+            settle_ratios.append(gain_fast / gain_slow)
+            compression_ratios.append(gain_large / gain_fast)
+            retentions.append((slow[2] - slow[0]) / step)
+        settle_error = 1.0 - float(np.mean(settle_ratios))
+        stored_large = (1.0 - settle_error) * large[cell]
+        params[f"settle_error_{cell}"] = settle_error
+        params[f"compression_{cell}"] = (1.0 - float(np.mean(compression_ratios))) / stored_large ** 2
+        # A terminated cell also loses K (1 - copy error) a clock through its own crossed branch,
+        # whose copy matches the measured branch beside it.
+        termination = 0.0
+        if cell in TERMINATION:
+            own, twin = TERMINATION[cell]
+            params[f"copy_error_{own}"] = params[f"copy_error_{twin}"]
+            params[f"offset_{own}"] = params[f"offset_{twin}"]
+            termination = k[cell - 1] * (1.0 - params[f"copy_error_{twin}"])
+        params[f"leak_{cell}"] = 1.0 - float(np.mean(retentions)) - termination
+    return params
+
+
+def ideal_parameters(k, dac_lsb=40e-9, sense_shift=40e-9):
+    """The design itself: no copy, settling or compression error and no offset."""
+    params = {f"k_{n}": k[n - 1] for n in range(1, 6)}
+    for b in ALL_BRANCHES:
+        params[f"copy_error_{b}"] = 0.0
+        params[f"offset_{b}"] = 0.0
+    for cell in range(1, 6):
+        params[f"leak_{cell}"] = 0.0
+        params[f"settle_error_{cell}"] = 0.0
+        params[f"compression_{cell}"] = 0.0
+    params.update(dac_lsb=dac_lsb, sense_offset=0.0, sense_shift=sense_shift)
+    return params
+
+
+def write_parameters(path, params, source):
+    with open(path, "w") as out:
+        out.write(f"# Skalder model parameters, written by model/model_params.py from {source}\n")
+        for name, value in params.items():
+            out.write(f"{name} {value:.9e}\n")
+
+
+# figures of a response
+
+def cutoff_hz(frequencies, gains):
+    """-3 dB point against the DC gain: the first fall through it, interpolated in dB.
+
+    frequencies must start at 0 (the DC gain) and rise.
+    """
+    frequencies = np.asarray(frequencies, dtype=float)
+    gains = np.asarray(gains, dtype=float)
+    if len(frequencies) != len(gains) or len(frequencies) < 3:
+        raise ModelError("frequencies and gains must pair up, three at least")
+    if frequencies[0] != 0 or np.any(np.diff(frequencies) <= 0):
+        raise ModelError("frequencies must start at DC and rise")
+    if np.any(gains <= 0):
+        raise ModelError("gains must be positive magnitudes")
+    db = 20 * np.log10(gains / gains[0])
+    below = np.nonzero(db <= -3.0)[0]
+    if len(below) == 0:
+        raise ModelError("the response never falls 3 dB below its DC gain")
+    n = below[0]
+    f0, f1, d0, d1 = frequencies[n - 1], frequencies[n], db[n - 1], db[n]
+    return f0 + (f1 - f0) * (-3.0 - d0) / (d1 - d0)
+
+
+def spread_db(frequencies, gains, edge):
+    """Peak-to-peak gain in dB from DC to the edge (inclusive)."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    gains = np.asarray(gains, dtype=float)
+    inside = frequencies <= edge
+    if not np.any(frequencies == edge):
+        raise ModelError(f"no point at the edge, {edge} Hz")
+    db = 20 * np.log10(gains[inside])
+    return float(db.max() - db.min())
+
+
+def gain_at(frequencies, gains, frequency):
+    index = np.nonzero(np.asarray(frequencies) == frequency)[0]
+    if len(index) == 0:
+        raise ModelError(f"no point at {frequency} Hz")
+    return float(gains[index[0]])
+
+
+# the model in Icarus
+
+def response_grid():
+    """Frequency, coherent record length (clocks) and amplitude of each point.
+
+    Every frequency is a whole number of cycles in its record: 5 kHz steps in 1,000 clocks,
+    1 kHz steps in 5,000 clocks.
+    """
+    points = [(0.0, 1)]
+    points += [(f * 1e3, 1000) for f in range(5, 245, 5)]
+    points += [(241e3, 5000)]
+    points += [(f * 1e3, 5000) for f in range(250, 321) if f % 5]
+    points += [(f * 1e3, 1000) for f in range(250, 325, 5)]
+    points += [(f * 1e3, 1000) for f in (400, 500, 700, 1000)]
+    points.sort()
+    return points
+
+
+def compile_model(folder):
+    binary = os.path.join(folder, "model_tb.vvp")
+    command = ["iverilog", "-g2012", "-o", binary,
+               os.path.join(ROOT, "model", "skalder_model.sv"),
+               os.path.join(ROOT, "benches", "model_tb.sv")]
+    subprocess.run(command, check=True)
+    return binary
+
+
+def run_model(binary, params_path, argument):
+    result = subprocess.run(["vvp", "-n", binary, f"+model_params={params_path}", argument],
+                            capture_output=True, text=True)
+    if result.returncode != 0 or "FATAL" in result.stdout or "done" not in result.stdout.split():
+        raise ModelError(f"the model run failed:\n{result.stdout}{result.stderr}")
+    return result.stdout
+
+
+def parse_response(text):
+    rows = []
+    for line in text.splitlines():
+        if line.startswith("response "):
+            fields = line.split()
+            if len(fields) != 4:
+                raise ModelError(f"unreadable response line: {line!r}")
+            rows.append((float(fields[1]), float(fields[2])))
+    if not rows:
+        raise ModelError("the model printed no response")
+    return rows
+
+
+def model_response(folder, params_path, points, amplitude=100e-9):
+    grid = os.path.join(folder, "response_points.txt")
+    with open(grid, "w") as out:
+        for frequency, clocks in points:
+            out.write(f"{frequency:.6e} {clocks} {amplitude:.6e}\n")
+    binary = compile_model(folder)
+    rows = parse_response(run_model(binary, params_path, f"+response={grid}"))
+    if len(rows) != len(points):
+        raise ModelError(f"{len(rows)} response points for {len(points)} asked")
+    return np.array([r[0] for r in rows]), np.array([r[1] for r in rows])
+
+
+# block simulations at the corner
+
+def spice_init():
+    """The simulator settings of the sign-off's plain decks, with the project's [spice] init."""
+    with open(os.path.join(ROOT, "signoff", "skalder.toml"), "rb") as text:
+        config = tomllib.load(text)
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10",
+             "set ngbehavior=hsa"]
+    return lines + list(config.get("spice", {}).get("init", []))
+
+
+def simulate_blocks(folder):
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise ModelError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set (run under signoff)")
+    with open(os.path.join(folder, ".spiceinit"), "w") as out:
+        out.write("\n".join(spice_init()) + "\n")
+    deck = os.path.join(folder, "model_blocks.sp")
+    with open(deck, "w") as out:
+        out.write(block_deck(header, netlist))
+    log = os.path.join(folder, "model_blocks.log")
+    with open(log, "w") as out:
+        result = subprocess.run(["ngspice", "-b", "model_blocks.sp"], cwd=folder, stdout=out,
+                                stderr=subprocess.STDOUT)
+    with open(log) as text:
+        output = text.read()
+    if result.returncode != 0 or re.search(r"^\s*Error", output, re.MULTILINE):
+        raise ModelError(f"the block simulation failed, see {log}")
+    return parse_samples(output)
+
+
+def corner_parameters(folder):
+    k = design_k()
+    samples = simulate_blocks(folder)
+    params = derive(samples, k)
+    # The trim path is not simulated here: its terms keep their design values.
+    ideal = ideal_parameters(k)
+    for name in ("dac_lsb", "sense_offset", "sense_shift"):
+        params[name] = ideal[name]
+    path = os.path.join(folder, "model_params.txt")
+    write_parameters(path, params, f"the block simulations at corner {os.environ.get('SIGNOFF_CORNER', '?')}")
+    return path, params
+
+
+# commands
+
+def command_model(args):
+    folder = args.dir
+    path, params = corner_parameters(folder)
+    for name in sorted(params):
+        print(f"# {name} {params[name]:.6g}")
+    frequencies, gains = model_response(folder, path, response_grid())
+    print(f"cutoff_khz = {cutoff_hz(frequencies, gains) / 1e3:.3f}")
+    print(f"passband_spread_db = {spread_db(frequencies, gains, 241e3):.4f}")
+    print(f"model_gain_100k_db = {20 * math.log10(gain_at(frequencies, gains, 100e3)):.4f}")
+    print(f"model_gain_1m_db = {20 * math.log10(gain_at(frequencies, gains, 1e6)):.3f}")
+
+
+def tone_stimulus(samples, amplitude, frequency, sample_delay=93e-9):
+    """The tone deck's input, one sample a clock: the tone and the start correction."""
+    correction = ladder_design.start_correction(design_k(), [(amplitude, frequency)])
+    stimulus = []
+    for n in range(samples):
+        value = amplitude * math.sin(2 * math.pi * frequency * (n * CLOCK + sample_delay))
+        stimulus.append(value + (correction[n] if n < len(correction) else 0.0))
+    return stimulus
+
+
+def command_tone(args):
+    import measure
+    folder = args.dir
+    path, _ = corner_parameters(folder)
+    stimulus = os.path.join(folder, "model_stimulus.txt")
+    last = args.first + args.count
+    with open(stimulus, "w") as out:
+        for value in tone_stimulus(last, args.amplitude, args.frequency):
+            out.write(f"{value:.9e}\n")
+    binary = compile_model(folder)
+    text = run_model(binary, path, f"+stimulus={stimulus}")
+    output = [float(line.split()[2]) for line in text.splitlines() if line.startswith("sample ")]
+    if len(output) != last:
+        raise ModelError(f"{len(output)} model samples for {last} inputs")
+    window = np.array(output[args.first:last])
+    model_db = 20 * math.log10(measure.tone_bins(window, [args.cycles])[0] / args.amplitude)
+    transistor_db = args.transistor_gain_db
+    print(f"model_gain_db = {model_db:.4f}")
+    print(f"model_error_db = {model_db - transistor_db:.4f}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("command", choices=["model", "tone"])
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--first", type=int, default=35, help="first clock of the tone window")
+    parser.add_argument("--count", type=int, default=50)
+    parser.add_argument("--cycles", type=int, default=1)
+    parser.add_argument("--amplitude", type=float, default=5.6569e-6)
+    parser.add_argument("--frequency", type=float, default=100e3)
+    parser.add_argument("--transistor-gain-db", type=float, default=None)
+    args = parser.parse_args(argv)
+    try:
+        if args.command == "model":
+            command_model(args)
+        else:
+            if args.transistor_gain_db is None:
+                parser.error("tone needs --transistor-gain-db")
+            command_tone(args)
+    except (ModelError, subprocess.CalledProcessError, OSError) as error:
+        print(f"model_params: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
