@@ -140,7 +140,7 @@ def derive(samples, k, large=None):
     large = large or {cell: bias * 1e-6 for cell, bias in BIAS.items()}
     params = {f"k_{n}": k[n - 1] for n in range(1, 6)}
     for cell, branches in BRANCHES.items():
-        settle_ratios, compression_ratios, retentions = [], [], []
+        gains, settle_ratios, compression_ratios, retentions = {}, [], [], []
         for b in branches:
             slow = samples[("slow", b)]
             small = samples[("small", b)]
@@ -154,15 +154,29 @@ def derive(samples, k, large=None):
             gain_large = sign * (big[1] - big[0]) / large[cell]
             if gain_slow <= 0 or gain_fast <= 0 or gain_large <= 0:
                 raise ModelError(f"branch {b}: the three runs disagree in sign")
-            params[f"copy_error_{b}"] = 1.0 - gain_slow / branch_constant(k, b)
+            gains[b] = gain_slow
             params[f"offset_{b}"] = sign * small[0]
             settle_ratios.append(gain_fast / gain_slow)
             compression_ratios.append(gain_large / gain_fast)
             retentions.append((slow[2] - slow[0]) / step)
+
+        # settling, from the same pulse at the two clocks
         settle_error = 1.0 - float(np.mean(settle_ratios))
-        stored_large = (1.0 - settle_error) * large[cell]
         params[f"settle_error_{cell}"] = settle_error
-        params[f"compression_{cell}"] = (1.0 - float(np.mean(compression_ratios))) / stored_large ** 2
+
+        # compression, from the large pulse against the small one: the stored currents s give
+        # gains in the ratio (1 - c s_large^2) / (1 - c s_small^2)
+        ratio = float(np.mean(compression_ratios))
+        stored_large = (1.0 - settle_error) * large[cell]
+        stored_small = (1.0 - settle_error) * SMALL
+        compression = (1.0 - ratio) / (stored_large ** 2 - ratio * stored_small ** 2)
+        params[f"compression_{cell}"] = compression
+
+        # copy error, from the settled small pulse with its slight compression taken out
+        for b in branches:
+            uncompressed = gains[b] / (1.0 - compression * SMALL ** 2)
+            params[f"copy_error_{b}"] = 1.0 - uncompressed / branch_constant(k, b)
+
         # A terminated cell also loses K (1 - copy error) a clock through its own crossed branch,
         # whose copy matches the measured branch beside it.
         termination = 0.0
