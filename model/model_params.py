@@ -160,16 +160,20 @@ def derive(samples, k, large=None):
             compression_ratios.append(gain_large / gain_fast)
             retentions.append((slow[2] - slow[0]) / step)
 
-        # settling, from the same pulse at the two clocks
-        settle_error = 1.0 - float(np.mean(settle_ratios))
-        params[f"settle_error_{cell}"] = settle_error
-
-        # compression, from the large pulse against the small one: the stored currents s give
-        # gains in the ratio (1 - c s_large^2) / (1 - c s_small^2)
+        # settling and compression, solved together by a few fixed-point steps
+        # The fast and slow small pulses give gains in the ratio (1 - e)(1 - c s_fast^2) /
+        # (1 - c s_slow^2), and the large pulse against the fast small one in the ratio
+        # (1 - c s_large^2) / (1 - c s_fast^2), with s the stored currents.
+        settle_ratio = float(np.mean(settle_ratios))
         ratio = float(np.mean(compression_ratios))
-        stored_large = (1.0 - settle_error) * large[cell]
-        stored_small = (1.0 - settle_error) * SMALL
-        compression = (1.0 - ratio) / (stored_large ** 2 - ratio * stored_small ** 2)
+        compression = 0.0
+        for _ in range(4):
+            settle_error = 1.0 - settle_ratio * (1.0 - compression * SMALL ** 2) / (
+                1.0 - compression * ((1.0 - settle_error if compression else 1.0) * SMALL) ** 2)
+            stored_large = (1.0 - settle_error) * large[cell]
+            stored_small = (1.0 - settle_error) * SMALL
+            compression = (1.0 - ratio) / (stored_large ** 2 - ratio * stored_small ** 2)
+        params[f"settle_error_{cell}"] = settle_error
         params[f"compression_{cell}"] = compression
 
         # copy error, from the settled small pulse with its slight compression taken out

@@ -34,9 +34,8 @@ def synthetic_samples(copy=0.02, settle=0.01, compression=1e8, leak=0.003, offse
                 gain = mp.branch_constant(K, b) * (1 - copy)
                 # odd branches read with a negative sign, as a crossed pair would
                 sign = -1.0 if int(b[1]) % 2 else 1.0
-                samples[(run, b)] = [sign * (offset + gain * stored * retention ** n) if n else sign * offset
-                                     for n in range(4)]
-                samples[(run, b)][1] = sign * (offset + gain * stored)
+                samples[(run, b)] = [sign * (offset + gain * stored * retention ** (n - 1)) if n
+                                     else sign * offset for n in range(4)]
     return samples
 
 
