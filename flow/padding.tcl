@@ -1,0 +1,3 @@
+# A tie cell placed against some neighbours breaks npc.2 in the GDS, so every legalisation
+# keeps one site free either side of it.
+set_placement_padding -masters sky130_fd_sc_hd__conb_1 -left 1 -right 1
