@@ -4,7 +4,7 @@ IVERILOG ?= iverilog
 PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all model rtl layout layout-png wait unit signoff pending main crossings test clean
+.PHONY: all model rtl layout layout-png wait unit flow signoff pending main crossings test clean
 
 all: model rtl layout
 
@@ -50,6 +50,10 @@ wait:
 unit: build/rtl/trim_sar_tb.vvp
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
 	vvp -n build/rtl/trim_sar_tb.vvp
+
+# trim_sar through the OpenROAD flow into build/flow, outside sign-off
+flow:
+	bash flow/run.sh
 
 # the whole sign-off, one run a configuration, as many simulations side by side as the CPU quota
 # allows (tools/cores.py); signoff's own default counts the affinity mask alone
