@@ -42,14 +42,20 @@ build/rtl/trim_sar_tb.vvp: rtl/trim_sar.sv tests/trim_sar_tb.sv
 	mkdir -p build/rtl
 	$(IVERILOG) -g2012 -o $@ $^
 
+build/rtl/trim_sar_reset_tb.vvp: rtl/trim_sar.sv tests/trim_sar_reset_tb.sv
+	mkdir -p build/rtl
+	$(IVERILOG) -g2012 -o $@ $^
+
 # the start-up wait that the sampled design needs
 wait:
 	$(PYTHON) model/ladder_design.py --wait
 
 # measurement, ladder and SAR unit tests
-unit: build/rtl/trim_sar_tb.vvp
+# The SAR bench around the model takes about 15 s and runs in the logic sign-off bench only.
+unit: build/rtl/trim_sar_tb.vvp build/rtl/trim_sar_reset_tb.vvp
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
 	vvp -n build/rtl/trim_sar_tb.vvp
+	vvp -n build/rtl/trim_sar_reset_tb.vvp | grep -x 'reset_unknown_outputs = 0'
 
 # the whole sign-off, one run a configuration, as many simulations side by side as the CPU quota
 # allows (tools/cores.py); signoff's own default counts the affinity mask alone
