@@ -5,7 +5,7 @@ module trim_sar_model_tb;
 
   localparam real ClockNs = 200.0;
 
-  // plan figures
+  // trim figures
   localparam real ResidualLimit = 40e-9;
   localparam real RangeLimit = 2.52e-6;
   localparam real SenseLimit = 600e-9;
@@ -145,11 +145,11 @@ module trim_sar_model_tb;
 
   task automatic expect_outputs(input logic [6:0] expected_code, input logic expected_enable,
                                 input logic expected_cal, input logic expected_crossed,
-                                input logic expected_done, input int clock);
+                                input logic expected_done, input string where);
     if (code !== expected_code || enable !== expected_enable || cal !== expected_cal ||
         crossed !== expected_crossed || done !== expected_done)
-      fail($sformatf("clock %0d: code %0d enable %b cal %b crossed %b done %b, expected %0d %b %b %b %b",
-                     clock, code, enable, cal, crossed, done, expected_code, expected_enable,
+      fail($sformatf("%s: code %0d enable %b cal %b crossed %b done %b, expected %0d %b %b %b %b",
+                     where, code, enable, cal, crossed, done, expected_code, expected_enable,
                      expected_cal, expected_crossed, expected_done));
   endtask
 
@@ -163,14 +163,15 @@ module trim_sar_model_tb;
     logic [5:0] trial, search, first;
     logic [6:0] expected_code;
     logic       expected_enable, expected_cal, expected_crossed, expected_done;
-    logic       pending, keep_now, actual, ideal;
+    logic       pending, keep_now, actual;
     int         done_clock;
     string      turned;
     string      search_name;
+    real        margin;
     real        residual;
 
-    case_label = $sformatf("%s, %s, output offset %0.1f nA, sense offset %0.1f nA", kind, entries[entry],
-                           settled * 1e9, sense * 1e9);
+    case_label = $sformatf("%s, %s, output offset %0.1f nA, sense offset %0.1f nA", kind,
+                           entries[entry], settled * 1e9, sense * 1e9);
     case_failures = 0;
     first_failure = "";
     turned = "";
@@ -179,7 +180,7 @@ module trim_sar_model_tb;
     model.set_parameter("sense_offset", sense);
     ladder.set_parameter("sense_offset", sense);
     repeat (2) @(negedge clk);
-    expect_outputs(7'd0, 1'b0, 1'b0, 1'b0, 1'b0, -1);
+    expect_outputs(7'd0, 1'b0, 1'b0, 1'b0, 1'b0, "in reset");
 
     // release with the ladder at rest and the offset arriving
     clear_ladders();
@@ -240,18 +241,17 @@ module trim_sar_model_tb;
       end
 
       expect_outputs(expected_code, expected_enable, expected_cal, expected_crossed,
-                     expected_done, n - 1);
+                     expected_done, $sformatf("clock %0d", n - 1));
       if (done === 1'b1 && done_clock < 0)
         done_clock = n - 1;
 
       // the decision of the next rising edge
       if (next < 12 && n == decision_at[next]) begin
         actual = high(ladder_out, expected_code, expected_crossed, sense);
-        ideal = high(settled, expected_code, expected_crossed, sense);
+        margin = settled_input(settled, expected_code, expected_crossed, sense);
         keep_now = expected_crossed ? actual : !actual;
         // A case placed exactly on a threshold has no settled decision, so it is not listed.
-        if (actual != ideal &&
-            magnitude(settled_input(settled, expected_code, expected_crossed, sense)) > Rounding) begin
+        if (actual != (margin > 0.0) && magnitude(margin) > Rounding) begin
           search_name = expected_crossed ? "crossed" : "direct";
           turned = {turned, $sformatf(" %s bit %0d (ladder %0.2f nA from settled)", search_name,
                                       5 - next % 6, (ladder_out - settled) * 1e9)};
