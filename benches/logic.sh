@@ -25,7 +25,7 @@ figure() {
 }
 
 # nominal model parameters
-python3 tests/nominal_model_params.py --design benches/ladder_design.inc \
+python3 model/model_params.py nominal --design benches/ladder_design.inc \
   --out "$work/nominal_model.params" > "$work/params.log" 2>&1 \
   || abort "model parameters not written" "$work/params.log"
 

@@ -9,7 +9,7 @@ offset. The model (model/skalder_model.sv) then runs in Icarus.
 
     model_params.py model       the model bench: parameters, response, cutoff_khz
     model_params.py tone ...    the model on the tone bench's stimulus, model_error_db
-    model_params.py response    the model's full records from a parameter file (make records)
+    model_params.py nominal     the design's own parameters, for the logic benches
 """
 
 import argparse
@@ -406,9 +406,18 @@ def command_tone(args):
     print(f"model_error_db = {model_db - transistor_db:.4f}")
 
 
+def command_nominal(args):
+    if not args.out:
+        raise ModelError("nominal needs --out")
+    write_parameters(args.out, ideal_parameters(design_k(args.design)),
+                     f"{os.path.relpath(args.design, ROOT)} (the design, no departures)")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("command", choices=["model", "tone"])
+    parser.add_argument("command", choices=["model", "tone", "nominal"])
+    parser.add_argument("--design", default=os.path.join(ROOT, "benches", "ladder_design.inc"))
+    parser.add_argument("--out", default=None)
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--first", type=int, default=35, help="first clock of the tone window")
     parser.add_argument("--count", type=int, default=50)
@@ -420,6 +429,8 @@ def main(argv=None):
     try:
         if args.command == "model":
             command_model(args)
+        elif args.command == "nominal":
+            command_nominal(args)
         else:
             if args.transistor_gain_db is None:
                 parser.error("tone needs --transistor-gain-db")
