@@ -61,10 +61,9 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-# the main job: whole circuit at typical, start-up trim and a 100 kHz tone
+# the main job: whole circuit at typical, start-up trim and a 100 kHz tone, run side by side
 main: all
-	signoff sim signoff/skalder.toml startup --corner tt --samples 0
-	signoff sim signoff/skalder.toml tone_100k --corner tt --samples 0
+	$(PYTHON) tools/main_job.py
 
 # each block's shortest bench at the crossings of the supply, temperature and passive ranges
 CROSSING_BENCHES := bias clock dac comparator decision sense_pass compliance sar_cosim settle cmfb_loop branch
