@@ -39,6 +39,8 @@ save @m.xdut.xint2.xstore1_p.msky130_fd_pr__pfet_01v8[id] @m.xdut.xint2.xstore1_
 save @m.xdut.xint3.xstore1_p.msky130_fd_pr__pfet_01v8[id] @m.xdut.xint3.xstore1_n.msky130_fd_pr__pfet_01v8[id] @m.xdut.xint3.xstore2_p.msky130_fd_pr__pfet_01v8[id] @m.xdut.xint3.xstore2_n.msky130_fd_pr__pfet_01v8[id]
 save @m.xdut.xint4.xstore1_p.msky130_fd_pr__pfet_01v8[id] @m.xdut.xint4.xstore1_n.msky130_fd_pr__pfet_01v8[id] @m.xdut.xint4.xstore2_p.msky130_fd_pr__pfet_01v8[id] @m.xdut.xint4.xstore2_n.msky130_fd_pr__pfet_01v8[id]
 save @m.xdut.xint5.xstore1_p.msky130_fd_pr__pfet_01v8[id] @m.xdut.xint5.xstore1_n.msky130_fd_pr__pfet_01v8[id] @m.xdut.xint5.xstore2_p.msky130_fd_pr__pfet_01v8[id] @m.xdut.xint5.xstore2_n.msky130_fd_pr__pfet_01v8[id]
+* one 'time:' line a time point in the log, for tools/main_job.py
+trace time
 tran 1n 22.2u
 let start = 1.6u
 let idiff = (i(voutp) - i(voutn)) * 1e9

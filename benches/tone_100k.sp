@@ -21,6 +21,8 @@ rrst rst_src rst_n 1k
 .control
 set num_threads=1
 save v(vdd) i(vdd) i(voutp) i(voutn)
+* one 'time:' line a time point in the log, for tools/main_job.py
+trace time
 tran 1n 17u
 let idiff = i(voutp) - i(voutn)
 wrdata tone_100k.dat idiff
