@@ -61,7 +61,7 @@ def traced_time(log_text):
         match = TRACE_LINE.match(ESCAPE.sub("", line))
         if match:
             try:
-                value = spice_number(match[1])
+                value = float(match[1])
             except ValueError:
                 raise ProgressError(f"garbled trace line {line!r}") from None
             if not math.isfinite(value) or value < 0:
