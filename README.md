@@ -137,8 +137,10 @@ layout. Magic and netgen are called by `signoff`. The SKY130 PDK is found under 
 
 ## Commands
 
-The main job runs the whole circuit at the typical corner: the start-up trim,
-then a 100 kHz tone, with their figures printed.
+The main job runs the whole circuit at the typical corner: the start-up trim
+and a 100 kHz tone, side by side. It prints the simulated time of both runs
+every 15 s and ends with every figure against its limit (about 10 minutes on
+8 cores, doc/speed.rst).
 
     make main
 
@@ -165,7 +167,7 @@ d6a5ffb (doc/speed.rst).
 | rtl/ | trim_sar in SystemVerilog and its d_cosim wrapper |
 | layout/ | the klayout.db script of the drawn si_int1 |
 | model/ | the sampled-data ladder design (generates `benches/ladder_design.inc` and `benches/tone_start.inc`, and prints the start-up wait) and the integrators' sizing table |
-| tools/ | the count of cores the sign-off runs on |
+| tools/ | the count of cores the sign-off runs on, and the main job |
 | signoff/ | the sign-off configuration, the locked limits and the open items |
 | tests/ | unit tests, test cases and planted faults |
 | doc/ | design review table, failures, simulation speed |
