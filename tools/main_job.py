@@ -4,6 +4,7 @@ import argparse
 import csv
 import math
 import re
+import signal
 import subprocess
 import sys
 import time
@@ -106,7 +107,7 @@ def progress(run_folder):
 
 def show_progress(bench, run_folder, process):
     if process.poll() is not None:
-        return f"{bench} finished (exit {process.returncode})"
+        return f"{bench} finished (signoff exit {process.returncode})"
     try:
         found = progress(run_folder)
     except (OSError, ProgressError) as error:
@@ -214,6 +215,8 @@ def main(argv=None):
             processes[bench] = subprocess.Popen(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
 
     # progress
+    # signoff stops its own ngspice runs on SIGTERM, so a stopped job leaves no simulation behind
+    signal.signal(signal.SIGTERM, lambda number, frame: sys.exit(128 + number))
     try:
         while any(process.poll() is None for process in processes.values()):
             deadline = time.monotonic() + args.every
@@ -222,12 +225,12 @@ def main(argv=None):
             minutes, seconds = divmod(int(time.monotonic() - started), 60)
             lines = [show_progress(bench, out / bench / "spec" / bench, process) for bench, process in processes.items()]
             print(f"[{minutes}:{seconds:02d}] " + ", ".join(lines), flush=True)
-    except KeyboardInterrupt:
+    finally:
         for process in processes.values():
-            process.terminate()
+            if process.poll() is None:
+                process.terminate()
         for process in processes.values():
             process.wait()
-        raise
     elapsed = time.monotonic() - started
 
     # figures against limits
@@ -270,7 +273,7 @@ def main(argv=None):
     for bench in failed:
         print(f"{bench}: the run failed, see {args.out}/{bench}.log")
     if unmet:
-        print(f"unmet and not pending: {', '.join(unmet)}")
+        print(f"missing or missed, and not pending: {', '.join(unmet)}")
     return 1 if failed or unmet else 0
 
 
