@@ -208,3 +208,117 @@ the 120 minutes of a landing but with little to spare. The 30 minutes on 8 cores
 The clean-clone ``.ci/run`` of e3454db (the wider pass gates and the
 compliance bench) took 4,706 s (78 minutes) on 8 cores, with the same 1,776
 whole-circuit clocks and 26,704 s of analysis time in all runs.
+
+The main job
+------------
+
+``make main`` runs ``tools/main_job.py``, which starts ``signoff sim
+signoff/skalder.toml BENCH --corner tt --samples 0 --out build/main/BENCH``
+for startup and tone_100k at the same time, so the job takes as long as
+startup alone. While they run, it prints the simulated time of each every
+15 s::
+
+    [6:30] startup 14.8 of 22.2 us, tone_100k 14.9 of 17.0 us
+
+At the end it prints every ``[[spec]]`` row of signoff/skalder.toml and the
+files it includes whose figure belongs to one of the two benches, skipping
+mismatch rows and rows at other corners or conditions. Each value is taken
+from signoff's ``spec/values.csv`` and judged against the row's own limits.
+A row that is missing or missed fails the job unless signoff/pending lists
+it, and so does a run that crashed or left none of its rows a value.
+
+ngspice writes no progress of a transient run from a ``.control`` block in
+batch mode. Its "Reference value" line is printed only when the data go to
+a rawfile, and signoff's ``.spiceinit`` sets ``norefvalue`` as well, so the
+log holds nothing between the initial transient solution and the end of the
+run. Each of the two decks therefore has ``trace time`` just before its
+``tran`` line, which makes ngspice write a ``time:`` line into the log at
+every accepted time point (46,391 lines and 4.1 MB for startup, 35,926 lines
+and 3.2 MB for tone_100k). The script reads the last 4 kB of the newest
+``*.log`` under ``build/main/BENCH/spec/BENCH`` that holds such a line, and
+the stop time from the last ``tran`` line of the deck beside it (the deck of
+the same name, else the newest deck with a ``tran`` line). A command bench
+that runs ngspice on its own decks in that folder is read the same way, as
+long as its decks trace ``time`` too.
+
+The trace leaves the simulation alone. Runs of commit 76e41e8 (without the
+line) and of bf42339 and 846437e (with it) wrote byte-identical
+``offset_before.dat``, ``storage_bias.dat``, ``tone_100k.dat`` and
+``values.csv`` files, and their logs differ only in the trace lines and the
+analysis time. On 25 clocks of tone_100k run side by side, the deck with
+the trace took 139 s of analysis time and the one without it 152 s, so its
+cost is below the spread of a shared machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Wall time
+     - startup analysis time
+     - tone_100k analysis time
+   * - two ``signoff sim`` runs of 76e41e8 side by side, no other load
+     - 6 min 39 s
+     - 393 s (3.5 s a clock)
+     - 278 s
+   * - ``make main`` at bf42339, beside another job's simulations (load 4 to 6)
+     - 9 min 48 s
+     - 582 s (5.2 s a clock)
+     - 433 s
+   * - ``make main`` at 846437e, beside one other simulation (load 3 to 4)
+     - 8 min 09 s
+     - 484 s (4.4 s a clock)
+     - 380 s
+
+The wall time is set by startup's 111 clocks, and tone_100k ends one to two
+minutes earlier. The job meets the 10 minutes aimed at on 8 cores, with
+about 3 minutes to spare on a quiet machine and only just when other
+simulations share it. Both ``make main`` runs printed these figures at tt:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Value
+     - Limit
+     - Result
+   * - gain_100k_typical, gain_100k
+     - tone_100k.gain_error_db
+     - -0.0397 dB
+     - -0.5 to 0.5 dB
+     - met
+   * - thd_100k
+     - tone_100k.thd_dbc
+     - -58.83 dBc
+     - at most -40 dBc
+     - met
+   * - power
+     - tone_100k.power_mw
+     - 1.7403 mW
+     - at most 3.6 mW
+     - met
+   * - offset_trimmed
+     - startup.offset_after_na
+     - 12.531 nA
+     - -100 to 100 nA
+     - met
+   * - trim_clocks
+     - startup.trim_clocks
+     - 97.089 clocks
+     - at most 200 clocks
+     - met
+   * - offset_untrimmed
+     - startup.offset_before_na
+     - -7.2431 nA
+     - none (stretch)
+     - printed
+   * - bias_hold
+     - startup.bias_error_pct
+     - -4.08 %
+     - -10 to 10 %
+     - met
+   * - model_agreement
+     - tone_100k.model_error_db
+     - none
+     - -0.3 to 0.3 dB
+     - missing, pending (the model is not built)
