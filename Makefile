@@ -4,7 +4,7 @@ IVERILOG ?= iverilog
 PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all model rtl layout layout-png wait unit flow signoff pending main crossings test clean
+.PHONY: all model rtl layout layout-png wait unit flow signoff pending main records plots crossings test clean
 
 all: model rtl layout
 
@@ -74,6 +74,20 @@ pending:
 # the main job: whole circuit at typical, start-up trim and a 100 kHz tone, run side by side
 main: all
 	$(PYTHON) tools/main_job.py
+
+# the model's long records at typical: the model bench's block simulations, then its full
+# response, THD against level and the trim over many offsets (doc/model.rst)
+records: all
+	signoff sim signoff/skalder.toml model --corner tt --samples 0 --out build/records/sim
+	$(PYTHON) model/records.py --params build/records/sim/spec/model/tt/model_params.txt \
+	  --out build/records/tt | tee build/records/tt.txt
+
+# the datasheet's plots, from the records, the model's trim and, for the transistors' points, the
+# rows of a whole sign-off run (VALUES); they are committed with the commit they name
+VALUES ?= build/signoff/skalder/spec/values.csv
+plots: records
+	$(PYTHON) doc/plots.py --records build/records/tt --values $(VALUES) \
+	  --label "make plots at $$(git rev-parse --short HEAD)" --out doc
 
 # each block's shortest bench at the crossings of the supply, temperature and passive ranges
 CROSSING_BENCHES := bias clock dac comparator decision sense_pass compliance sar_cosim settle cmfb_loop branch
