@@ -381,3 +381,26 @@ sample (99.5 clocks), and the whole circuit runs at xtrtol 7
 2,466. The clean-clone ``.ci/run`` of d6a5ffb still took 4,320 s on 8 cores,
 on a day when a whole-circuit clock cost about twice its earlier analysis
 time, so the row stays open with that run's figures.
+
+Model agreement, attempt 1
+--------------------------
+
+The model's first parameters came from the block deck driven by ideal phase
+sources (1 ns edges through 100 ohm, as in the cell benches) and read at the
+ideal phases' ends. The model then read +0.61 dB at 100 kHz at tt, against
+the transistors' -0.14 dB, an agreement error of about +0.75 dB against the
+0.3 dB limit (``signoff sim signoff/skalder.toml model --corner tt`` on the
+working tree before a4803f8, which was committed with the fix). Zeroing the leak terms one
+group at a time in the model showed the cause: the integrators si_int2 to
+si_int4 grew by 0.6 to 1.5 % a clock in the block deck, and si_int1's and
+si_int5's retention was noisy with a 2 uA pulse. The storage switches'
+charge injection depends on the phase edges, which clock_gen shapes
+differently.
+
+The fix drives the block deck from clock_gen itself and reads each branch
+2 ns before clock_gen's storage switch opens, about 10 ns after the clock
+edge. A first try with clock_gen but the ideal read times read si_int1's
+branch before its copy had settled and gave a cutoff of 262.5 kHz. With both
+changes the cells grow 0.2 to 0.4 % a clock, the model's cutoff is
+274.6 kHz at tt, and the agreement error is -0.087 dB at tt (tone_100k on
+the tree of fc39b07).

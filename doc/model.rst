@@ -1,0 +1,145 @@
+Real-number model
+=================
+
+``model/skalder_model.sv`` runs the ladder one clock at a time. Each cell
+holds its stored current ``s`` (referred to its input) and sends ``K s``
+down each output branch, so every integrator is K z^-1/2 / (1 - z^-1). On a
+rising clk the odd cells update from the held even states (phase 1), then
+the even cells from the new odd states (phase 2), and si_int1 and si_int5
+subtract their own crossed z^-1 terminations. The output pair carries
+``2 K5 s5`` plus the trim DAC. The sense load and comparator decide at the
+falling edge, with the crossing flipping the signal but not the sense
+offset or the half-step shift.
+
+The transistors' departures from the design enter as terms of their own:
+
+=====================  =========================================================
+Term                   Where it enters
+=====================  =========================================================
+copy error ``c``       each branch: ``K (1 - c) f(s) + offset``
+compression            ``f(s) = s (1 - a s^2)``, one ``a`` a cell
+settling error ``e``   ``s <- s + (1 - e) (inputs - leak s)``
+leak                   the stored current lost (or gained) a clock
+offset                 each branch, at zero signal
+trim path              DAC LSB, sense offset, half-step shift
+=====================  =========================================================
+
+The design constants K1 to K5 are read from ``benches/ladder_design.inc``.
+Every other term comes from block simulations at the corner.
+
+Parameters from block simulations
+---------------------------------
+
+``benches/model_blocks.sp`` holds each integrator cell alone with bias_gen
+and clock_gen, every branch into a voltage source at the fold-node level
+(0.25 V) and si_int5's output pair at 0.7 V, the next stage's diode. A
+differential pulse is steered into each cell's fold node for one input
+phase, and each branch is read just before its storage switch opens, on the
+clock before the pulse and on the three after it. ``model/model_params.py``
+runs the deck three times in one ngspice session:
+
+* a 2 uA pulse at the 5 MHz clock,
+* a pulse of each cell's design bias (26, 33, 35, 22 and 17 uA) at 5 MHz,
+* the 2 uA pulse at a 1 MHz clock, where every phase has settled.
+
+From the settled run, the branch's gain against its design constant gives
+the copy error, and the share left one clock later gives the leak (for
+si_int1 and si_int5 after their terminations, whose copies are taken to
+match the measured branch beside them). The 5 MHz run against the settled
+one gives the settling error, and the large pulse against the small one the
+compression. The branch's current on the clock before the pulse is its
+offset. The trim path's three terms are not simulated here and keep their
+design values (40 nA, 0, 40 nA).
+
+Two things in the block deck matter more than they look. The phases must
+come from clock_gen: with ideal phase sources, each cell's growth a clock
+read 0.6 to 1.5 % because the storage switches inject a different charge,
+and the model's gain at 100 kHz came out 0.75 dB above the transistors'.
+And the branches must be read just before clock_gen's storage switches open,
+about 10 ns after the clock edge, not at the ideal phase's end.
+
+The ``model`` bench (signoff/skalder.toml) runs this at each corner, then
+the model in Icarus (``benches/model_tb.sv``) on a coherent tone at each
+point of a frequency grid, and prints cutoff_khz from the DC gain, the
+passband spread from DC to 241 kHz, and the gains at 100 kHz and 1 MHz. It
+takes about 90 s a corner.
+
+=====================  ============  ============  ============
+Figure                 tt            ss            ff
+=====================  ============  ============  ============
+cutoff_khz             274.61        273.58        276.35
+passband spread (dB)   0.542         0.538         0.568
+gain at 100 kHz (dB)   -0.226        -0.079        -0.306
+copy errors (%)        1.5 to 3.1    2.1 to 3.6    0.8 to 2.6
+leak a clock (%)       -0.31 to 1.5  -0.55 to 1.5  -0.06 to 0.18
+=====================  ============  ============  ============
+
+The tt column is from ``make records`` on the tree of d375fa4, ss and ff
+from ``signoff sim signoff/skalder.toml model --corner ss,ff`` on the tree
+of 87b68c7 (the same model and deck). The negative leaks of si_int2 to
+si_int4 are the growth a clock that ``doc/speed.rst`` reports for a lone
+cell. The settling errors read -0.09 to +0.004 %, which is below what the
+two clocks resolve. The passband spread of the design itself is 0.43 dB to
+241 kHz with today's constants, which were fitted before the ripple edge
+was pushed out.
+
+Agreement with the transistors
+------------------------------
+
+The tone_100k bench (``benches/tone_bench.py``) runs the whole circuit's
+100 kHz tone at the corner through the sign-off's header and netlist, takes
+its gain, THD and power, then derives the model's parameters as above and
+runs the model on the same stimulus: the tone sampled 93 ns into each
+clock, plus the start correction of ``benches/tone_start.inc``, with the
+same 50-clock window. The transistors' first sample, read at the end of p1,
+holds what si_int5 stored on the clock before, so the model's window starts
+one clock earlier. It prints model_error_db, the model's gain less the
+transistors'. At tt the model reads -0.226 dB against the transistors'
+-0.139 dB, an error of -0.087 dB (``signoff sim signoff/skalder.toml
+tone_100k --corner tt`` on the tree of fc39b07). The figures of every corner
+are in the datasheet, from the sign-off run named there.
+
+Records
+-------
+
+``make records`` runs the model bench at tt and then ``model/records.py``
+on its parameters: the full response (DC to 1.5 MHz, 1 kHz steps round the
+ripple edge and the corner), THD against input level at 100 kHz, and the
+logic bench's 1,082 trim cases around the model with these parameters in
+place of the design's. From the tree of d375fa4:
+
+============================  ===========
+Record                        Model, tt
+============================  ===========
+DC gain                       -0.198 dB
+-3 dB point                   274.61 kHz
+spread, DC to 241 kHz         0.542 dB
+gain at 100 kHz               -0.226 dB
+rejection at 1 MHz            61.61 dB
+============================  ===========
+
+==================  ==========  ==========
+Input (uA rms)      Gain (dB)   THD (dBc)
+==================  ==========  ==========
+0.5                 -0.2260     -97.2
+1                   -0.2260     -85.2
+2                   -0.2259     -73.2
+4                   -0.2258     -61.1
+6                   -0.2257     -54.1
+8                   -0.2255     -49.1
+10                  -0.2253     -45.2
+12                  -0.2252     -42.0
+==================  ==========  ==========
+
+The THD at 4 uA rms compares with the transistors' -58.8 dBc at tt.
+
+Of the 1,082 trim cases, 2 miss the plan's +-40 nA residual with the tt
+parameters: the boundary cases "direct 8 above" (-40.53 nA) and "direct 18"
+(-40.41 nA), both at zero sense offset. They are aimed exactly at a
+decision threshold of the design's ladder, and the corner's own branch
+offsets (si_int1's branch reads -4.1 nA) move the output offset by a few
+tenths of a nA past it. The residual then lies a few tenths of a nA past
+the half step, as any offset that sits that far past a threshold would.
+Against the 100 nA row the trim keeps its 30 nA comparator share and 10 nA
+DAC share. With the design's own parameters (the logic bench in the
+sign-off) every case passes. The two misses stay listed in this record.
