@@ -60,8 +60,10 @@ instead.
      - serious
      - A half-step shift of 40 nA in the sense path during the search.
      - ``tests/trim_sar_tb.sv`` cases at step boundaries (residual in
-       -40 to +40 nA), and the offset_trimmed rows (the mismatch row is
-       pending).
+       -40 to +40 nA); the logic bench's ``tests/trim_sar_model_tb.sv``
+       around the model, 1,082 cases at every decision threshold and at
+       fixed-seed offsets (rows sar_bench and sar_bench_cases); and the
+       offset_trimmed rows.
    * - 6
      - A wait of 32 clocks is 1.65 time constants of the slowest ladder
        mode, so the first decisions were off by up to 88 nA.
@@ -69,7 +71,9 @@ instead.
      - A wait long enough for the slowest mode. First 100 clocks with
        done at clock 148, now 66 clocks from the sampled design (finding
        26) with done at clock 97.
-     - ``tests/trim_sar_tb.sv`` (the sequence clock by clock);
+     - ``tests/trim_sar_tb.sv`` (the sequence clock by clock); the logic
+       bench around the model, whose offsets settle through the ladder
+       during the wait and whose unsettled decisions it lists (sar_bench);
        ``tests/test_ladder_design.py`` (the wait in the RTL covers the
        sampled design's slowest entry); startup at every corner and in 8
        samples (trim_clocks, offset_trimmed, and offset_settled_clock,
@@ -148,7 +152,8 @@ instead.
        The crossing sits in sense_load ahead of the half-step shift.
      - comparator bench (rows ``comparator_offset`` and
        ``comparator_offset_mismatch``, 20 samples), ``tests/trim_sar_tb.sv``
-       (4,693 searches over five sense offsets) and startup (rows
+       (4,693 searches over five sense offsets), the logic bench around the
+       model (sense offsets up to +-600 nA, sar_bench) and startup (rows
        ``offset_trimmed`` and ``offset_trimmed_mismatch``).
    * - 17
      - CI simulated about 2,800 whole-circuit clocks at reltol 1e-4 and
@@ -204,9 +209,10 @@ instead.
      - Final code (c1 + c2 + 1)/2 in half units, with a half unit in the
        DAC.
      - ``tests/trim_sar_tb.sv`` (the residual within (-40, 40) nA for every
-       offset in 5 nA steps, five sense offsets), the own rows
-       ``trim_sequence`` (sar_cosim) and ``dac_steps`` (the half unit's
-       step), and startup.
+       offset in 5 nA steps, five sense offsets), the logic bench's cases
+       at every decision threshold around the model (sar_bench), the own
+       rows ``trim_sequence`` (sar_cosim) and ``dac_steps`` (the half
+       unit's step), and startup.
    * - 24
      - The comparator bench's single trip point is the raw sense offset,
        so it fails once the offset is cancelled in the search.
@@ -246,7 +252,10 @@ instead.
      - serious
      - Every branch within 1 % of its K at every corner, trimmed by width
        against a branch bench on each cell.
-     - Not built yet: pending rows ``branch-gain-all-cells``,
+     - The model bench reads every branch's copy error from block
+       simulations at each corner and prints the -3 dB point
+       (model_cutoff, 273.6 to 276.4 kHz, doc/model.rst). The trim by width
+       is not built yet: pending rows ``branch-gain-all-cells``,
        ``si_int1-branch-gain`` and ``branch-bias-sinks``. Only si_int3 has
        a branch bench today (own row ``branch_gain_si_int3``, -5 to 5 %).
    * - 26
