@@ -143,6 +143,34 @@ def trip_point(level, decision):
     return 0.5 * (level[first - 1] + level[first])
 
 
+def valid_window(time, value, start, period, count, read_at, tolerance, step=0.5e-9):
+    """Interval of each clock around the read instant in which the output stays within
+    tolerance of its value there, as (latest start, earliest end) over the clocks, in s
+    after the clock's own start. start is the first clock's start."""
+    if not 0 < read_at < period:
+        raise MeasureError("the read instant must lie inside the clock")
+    if tolerance <= 0:
+        raise MeasureError("the tolerance must be positive")
+    offsets = np.arange(0.0, period, step)
+    if start < time[0] or start + period * (count - 1) + offsets[-1] > time[-1]:
+        raise MeasureError("the clocks lie outside the record")
+    read = int(round(read_at / step))
+    latest_start, earliest_end = 0.0, period
+    for n in range(count):
+        origin = start + n * period
+        samples = np.interp(origin + offsets, time, value)
+        inside = np.abs(samples - samples[read]) <= tolerance
+        begin = read
+        while begin > 0 and inside[begin - 1]:
+            begin -= 1
+        end = read
+        while end < len(inside) - 1 and inside[end + 1]:
+            end += 1
+        latest_start = max(latest_start, offsets[begin])
+        earliest_end = min(earliest_end, offsets[end])
+    return latest_start, earliest_end
+
+
 def read_indexed(path):
     """Values of an ngspice wrdata file of one plain vector, in index order."""
     index, value = read_wrdata(path)

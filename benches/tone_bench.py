@@ -91,6 +91,7 @@ def main(argv=None):
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--start", type=float, required=True, help="first output sample, s")
     parser.add_argument("--period", type=float, default=200e-9)
+    parser.add_argument("--read-at", type=float, default=90e-9, help="read instant after the clock edge, s")
     parser.add_argument("--count", type=int, default=50)
     parser.add_argument("--cycles", type=int, default=1)
     parser.add_argument("--input-rms", type=float, required=True)
@@ -109,12 +110,20 @@ def main(argv=None):
         print(f"gain_error_db = {gain_db - measure.design_gain('ladder_gain_100k_db'):.4f}")
         print(f"thd_dbc = {measure.thd_dbc(samples, args.cycles):.2f}")
         print(f"power_mw = {power:.4f}")
+
+        # the interval of each clock in which the pins hold their value, for the datasheet
+        # The tolerance is 0.1 % of the tone's peak-to-peak output.
+        clock_start = args.start - args.read_at
+        begin, end = measure.valid_window(time, value, clock_start, args.period, args.count, args.read_at,
+                                          1e-3 * 2 * output_peak)
+        print(f"valid_from_ns = {begin * 1e9:.1f}")
+        print(f"valid_to_ns = {end * 1e9:.1f}")
         sys.stdout.flush()
 
         # the model at the same corner
         # The transistors' first sample, read at the end of p1, holds the state that si_int5
         # stored on the clock before, so the model's window starts one clock earlier.
-        first = int(round((args.start - 90e-9) / args.period)) - 1
+        first = int(round((args.start - args.read_at) / args.period)) - 1
         model = model_params.main(["tone", "--dir", args.dir, "--first", str(first),
                                    "--count", str(args.count), "--cycles", str(args.cycles),
                                    "--amplitude", repr(amplitude), "--frequency", repr(args.frequency),

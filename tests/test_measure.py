@@ -175,6 +175,42 @@ class BiasTest(unittest.TestCase):
             measure.bias_error_pct([26e-6], [0.0])
 
 
+def clocked_output(changes, period=200e-9, step=0.25e-9):
+    """A held output that moves to a new level at the given instant of each clock:
+    changes lists (settle_ns, move_ns) for each clock."""
+    time = np.arange(0.0, period * len(changes), step)
+    value = np.zeros_like(time)
+    for n, (settle, move) in enumerate(changes):
+        origin = n * period
+        inside = (time >= origin) & (time < origin + period)
+        local = time[inside] - origin
+        level = float(n + 1) * 1e-6
+        value[inside] = np.where(local < settle * 1e-9, 0.0, np.where(local < move * 1e-9, level, 5e-6))
+    return time, value
+
+
+class ValidWindowTest(unittest.TestCase):
+    def test_known_window(self):
+        time, value = clocked_output([(20, 110), (20, 110), (20, 110)])
+        begin, end = measure.valid_window(time, value, 0.0, 200e-9, 3, 90e-9, 1e-9)
+        self.assertAlmostEqual(begin * 1e9, 20.0, delta=0.6)
+        self.assertAlmostEqual(end * 1e9, 109.5, delta=0.6)
+
+    def test_worst_clock_in_both_orders(self):
+        for changes in ([(20, 110), (45, 130)], [(45, 130), (20, 110)]):
+            time, value = clocked_output(changes)
+            begin, end = measure.valid_window(time, value, 0.0, 200e-9, 2, 90e-9, 1e-9)
+            self.assertAlmostEqual(begin * 1e9, 45.0, delta=0.6)
+            self.assertAlmostEqual(end * 1e9, 109.5, delta=0.6)
+
+    def test_read_outside_the_clock_or_record_fails(self):
+        time, value = clocked_output([(20, 110)])
+        with self.assertRaises(measure.MeasureError):
+            measure.valid_window(time, value, 0.0, 200e-9, 1, 250e-9, 1e-9)
+        with self.assertRaises(measure.MeasureError):
+            measure.valid_window(time, value, 0.0, 200e-9, 2, 90e-9, 1e-9)
+
+
 class InputTest(unittest.TestCase):
     def test_missing_and_garbled_files_fail(self):
         for name in ("no_such_file.dat", "garbled_wrdata.dat", "backwards_wrdata.dat"):
