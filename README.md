@@ -131,9 +131,12 @@ line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that
 failed is on the list of open items in `signoff/pending`. It also needs
 ngspice 45 with XSPICE, d_cosim and its vlnggen script, Verilator and a
 C++ compiler (trim_sar is verilated for d_cosim), Icarus Verilog (the
-SAR's unit bench), GNU make, Python 3
-with NumPy, and a Python with the klayout module (`PYTHON_EXE`) for the
-layout. Magic and netgen are called by `signoff`. The SKY130 PDK is found under `$PDK_ROOT`.
+real-number model, the SAR's benches and the reset test), GNU make, Python 3
+with NumPy, a Python with the klayout module (`PYTHON_EXE`) for the
+layout, and OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD, Yosys
+(read_slang built in) and KLayout for the trim logic's flow. Magic and
+netgen are called by `signoff`. The SKY130 PDK is found under `$PDK_ROOT`.
+`make plots` alone needs matplotlib, which the sign-off does not use.
 
 ## Commands
 
@@ -148,6 +151,17 @@ The start-up wait that the sampled design needs, for a 4 sigma offset
 entering at each cell:
 
     make wait
+
+The model's records at typical, too long for the sign-off (its full
+frequency response, THD against level and the trim over 1,082 offsets,
+doc/model.rst), and the datasheet's plots from them (needs matplotlib):
+
+    make records
+    make plots
+
+trim_sar through the OpenROAD flow, outside the sign-off (doc/flow.rst):
+
+    make flow
 
 The tests build everything from source (the ladder design and the tone
 start correction, the SAR for d_cosim), run the unit tests, run `signoff
@@ -165,9 +179,10 @@ d6a5ffb (doc/speed.rst).
 | cells/ | one SPICE subcircuit a block |
 | benches/ | ngspice decks, one a figure group, and the output measurements |
 | rtl/ | trim_sar in SystemVerilog and its d_cosim wrapper |
+| flow/ | trim_sar through the OpenROAD flow on sky130_fd_sc_hd (doc/flow.rst) |
 | layout/ | the klayout.db script of the drawn si_int1 |
-| model/ | the sampled-data ladder design (generates `benches/ladder_design.inc` and `benches/tone_start.inc`, and prints the start-up wait) and the integrators' sizing table |
+| model/ | the real-number model (`skalder_model.sv`), its parameters from block simulations and its records (doc/model.rst), the sampled-data ladder design (generates `benches/ladder_design.inc` and `benches/tone_start.inc`, and prints the start-up wait) and the integrators' sizing table |
 | tools/ | the count of cores the sign-off runs on, and the main job |
 | signoff/ | the sign-off configuration, the locked limits and the open items |
 | tests/ | unit tests, test cases and planted faults |
-| doc/ | design review table, failures, simulation speed |
+| doc/ | datasheet with its plots and their generator, model, flow, design review table, failures, simulation speed |
