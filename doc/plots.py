@@ -32,10 +32,10 @@ def read_csv(path):
         return list(csv.DictReader(text))
 
 
-def transistor_points(values_path):
-    """Gain at 100 kHz and 1 MHz at each corner from a sign-off run's rows."""
+def transistor_points(values_paths):
+    """Gain at 100 kHz and 1 MHz at each corner from the rows of sign-off runs."""
     design = measure.design_gain("ladder_gain_100k_db", os.path.join(ROOT, "benches", "ladder_design.inc"))
-    rows = read_csv(values_path)
+    rows = [row for path in values_paths for row in read_csv(path)]
     error = {r["where"]: float(r["value"]) for r in rows if r["row"] == "gain_100k"}
     rejection = {r["where"]: float(r["value"]) for r in rows if r["row"] == "rejection_1m"}
     points = {}
@@ -43,7 +43,7 @@ def transistor_points(values_path):
         gain = design + error[corner]
         points[corner] = [(100e3, gain), (1e6, gain - rejection[corner])]
     if not points:
-        sys.exit(f"plots: {values_path} has no gain_100k and rejection_1m rows")
+        sys.exit(f"plots: {', '.join(values_paths)} give no corner with gain_100k and rejection_1m")
     return points
 
 
@@ -118,7 +118,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--records", required=True, help="model/records.py output folder")
     parser.add_argument("--params", default=None, help="model parameters (default: the records')")
-    parser.add_argument("--values", default=None, help="spec/values.csv of a sign-off run")
+    parser.add_argument("--values", action="append", default=[],
+                        help="spec/values.csv of a sign-off run, once or more")
     parser.add_argument("--label", default="run of the working tree")
     parser.add_argument("--out", default="doc")
     args = parser.parse_args(argv)
