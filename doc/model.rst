@@ -74,9 +74,8 @@ copy errors (%)        1.5 to 3.1    2.1 to 3.6    0.8 to 2.6
 leak a clock (%)       -0.31 to 1.5  -0.55 to 1.5  -0.06 to 0.18
 =====================  ============  ============  ============
 
-The tt column is from ``make records`` on the tree of d375fa4, ss and ff
-from ``signoff sim signoff/skalder.toml model --corner ss,ff`` on the tree
-of 87b68c7 (the same model and deck). The negative leaks of si_int2 to
+The figures are the model bench's prints in the clean-clone sign-off run of
+e844a3a, and the parameters those of its run folders. The negative leaks of si_int2 to
 si_int4 are the growth a clock that ``doc/speed.rst`` reports for a lone
 cell. The settling errors read -0.09 to +0.004 %, which is below what the
 two clocks resolve. The passband spread of the design itself is 0.43 dB to
@@ -94,10 +93,15 @@ clock, plus the start correction of ``benches/tone_start.inc``, with the
 same 50-clock window. The transistors' first sample, read at the end of p1,
 holds what si_int5 stored on the clock before, so the model's window starts
 one clock earlier. It prints model_error_db, the model's gain less the
-transistors'. At tt the model reads -0.226 dB against the transistors'
--0.139 dB, an error of -0.087 dB (``signoff sim signoff/skalder.toml
-tone_100k --corner tt`` on the tree of fc39b07). The figures of every corner
-are in the datasheet, from the sign-off run named there.
+transistors'. In the clean-clone sign-off run of e844a3a:
+
+======  ===================  =====================  ============
+Corner  Transistors (dB)     Model (dB)             Error (dB)
+======  ===================  =====================  ============
+tt      -0.139               -0.226                 -0.087
+ss      -0.008               -0.079                 -0.071
+ff      -0.312               -0.305                 +0.006
+======  ===================  =====================  ============
 
 Records
 -------
@@ -106,7 +110,7 @@ Records
 on its parameters: the full response (DC to 1.5 MHz, 1 kHz steps round the
 ripple edge and the corner), THD against input level at 100 kHz, and the
 logic bench's 1,082 trim cases around the model with these parameters in
-place of the design's. From the tree of d375fa4:
+place of the design's. From ``make records`` at e844a3a:
 
 ============================  ===========
 Record                        Model, tt
@@ -133,8 +137,14 @@ Input (uA rms)      Gain (dB)   THD (dBc)
 
 The THD at 4 uA rms compares with the transistors' -58.8 dBc at tt.
 
-Of the 1,082 trim cases, 2 miss the plan's +-40 nA residual with the tt
-parameters: the boundary cases "direct 8 above" (-40.53 nA) and "direct 18"
+With the tt parameters the ladder settles more slowly than the design's,
+because si_int2 to si_int4 grow a little each clock. At the first decisions
+after the 66-clock wait it is still -8.8 to +17.2 nA from its settled
+value in 223 of the 1,082 cases (listed as unsettled by the bench), against
+the 10 nA that the wait was set for. The bench follows the decision that the
+comparator saw, so these cases still pass, but the wait is short by the
+model's own figures (pending row ``trim-wait-model``). Of the 1,082 cases, 2
+miss the plan's +-40 nA residual with the tt parameters: the boundary cases "direct 8 above" (-40.53 nA) and "direct 18"
 (-40.41 nA), both at zero sense offset. They are aimed exactly at a
 decision threshold of the design's ladder, and the corner's own branch
 offsets (si_int1's branch reads -4.1 nA) move the output offset by a few

@@ -99,7 +99,7 @@ def trim_plot(params, label, out, offset_na=1079.0, sense_na=-137.0):
     output = [float(r[2]) for r in rows]
     code = [int(r[3]) for r in rows]
     fig, (top, bottom) = plt.subplots(2, 1, figsize=(6.0, 4.4), dpi=DPI, sharex=True)
-    top.plot(clock, output, lw=1)
+    top.plot(clock, output, lw=1, label=f"{offset_na:g} nA offset, {sense_na:g} nA sense offset")
     top.axhspan(-40, 40, color="C2", alpha=0.2, label="+-40 nA")
     top.set_ylabel("output offset (nA)")
     top.legend(fontsize=8)
@@ -108,8 +108,7 @@ def trim_plot(params, label, out, offset_na=1079.0, sense_na=-137.0):
     bottom.set_ylabel("code (half units)")
     bottom.set_xlabel("clocks after reset release")
     bottom.grid(True, lw=0.3)
-    top.set_title(f"Start-up trim, model at tt, {offset_na:g} nA offset, {sense_na:g} nA sense offset "
-                  f"({label})", fontsize=9)
+    top.set_title(f"Start-up trim, model at tt ({label})", fontsize=9)
     fig.tight_layout()
     fig.savefig(os.path.join(out, "trim.png"))
 

@@ -209,6 +209,21 @@ The clean-clone ``.ci/run`` of e3454db (the wider pass gates and the
 compliance bench) took 4,706 s (78 minutes) on 8 cores, with the same 1,776
 whole-circuit clocks and 26,704 s of analysis time in all runs.
 
+The clean-clone ``.ci/run`` of e844a3a (empty HOME, 8 cores), the first with
+the model, the logic bench and the flow, took 1,980 s (33 minutes), with
+SIGNOFF PASS on both configurations. The same 1,776 whole-circuit clocks ran
+at 6.1 to 6.7 s a clock side by side (startup 675 to 740 s of analysis a
+run), about half the cost of the days above. The new benches added little:
+model 97 to 104 s of wall time a corner, tone_100k's model part about the
+same after its 85 transistor clocks (602 to 665 s a run in all), logic 23 s,
+flow 67 s, and the three faults 128 s together. ``../shared/tools/run-cost``
+counts 1,521 clocks with their analysis time (9,326 s), 70 minutes for them
+on 2 cores at 5.5 s a clock, and 99 minutes for the whole sign-off stage
+with the other runs' 3,569 s of wall time. It reads tone_100k by wall time
+only, because the command bench writes its own log. The 30 minutes are
+still missed by 3 minutes, and the 2-core estimate sits at the budget's
+100 minutes, so ``ci-time`` stays open.
+
 The main job
 ------------
 
@@ -268,6 +283,15 @@ cost is below the spread of a shared machine.
      - 8 min 09 s
      - 484 s (4.4 s a clock)
      - 380 s
+   * - ``make main`` at e844a3a, tone_100k now a command bench that also runs the
+       model's block simulations (about 90 s after its 85 clocks), beside
+       ``make records`` and ``make plots``
+     - 8 min 20 s
+     - (not printed by the job)
+     - (not printed by the job)
+
+From e844a3a on, tone_100k's line stays at 17.0 of 17.0 us while the model's
+block simulations run, and startup still sets the job's wall time.
 
 The wall time is set by startup's 111 clocks, and tone_100k ends one to two
 minutes earlier. The job meets the 10 minutes aimed at on 8 cores, with

@@ -46,41 +46,48 @@ with the outputs back on the pins.
 
 ## Results
 
-These figures come from the clean-clone `.ci/run` of commit d6a5ffb (8
-cores, empty HOME, 4,320 s), at reltol 2e-4 with KLU and xtrtol 7, with the
-SAR verilated for d_cosim. The rows of the output pins (sense_pass_drop at
-ss and ff, output_compliance) are from `signoff sim signoff/skalder.toml
-compliance sense_pass decision --corner tt,ss,ff` on the wider pass gates of
-d601f1c, which that run did not have. si_int1 is simulated as its
-capacitance-only extraction in every bench (marked extracted), and every
-other block as its schematic with junction areas and estimated wire loads.
-The model is not built. The whole sign-off's own table is left in
-`build/signoff/skalder/spec/table.md`.
+These figures come from the clean-clone `.ci/run` of commit e844a3a (8
+cores, empty HOME, 1,980 s, SIGNOFF PASS on both configurations), at
+reltol 2e-4 with KLU and xtrtol 7, with the SAR verilated for d_cosim.
+si_int1 is simulated as its capacitance-only extraction in every bench
+that holds it (marked extracted), and every other block as its schematic
+with junction areas and estimated wire loads. The model's rows come from
+block simulations of the same netlists at each corner. The whole sign-off's
+own table is left in `build/signoff/skalder/spec/table.md`, and
+doc/datasheet.rst gives the figures with their curves.
 
 | Row | Limit | tt | ss | ff | Netlist | State |
 |---|---|---|---|---|---|---|
-| gain_100k_typical | -0.5 to 0.5 dB | -0.041 dB | | | extracted si_int1 | met |
-| gain_100k | -0.5 to 0.5 dB | -0.041 dB | +0.092 dB | -0.221 dB | extracted si_int1 | met |
-| rejection_1m | at least 40 dB | 62.2 dB | 62.5 dB | 62.2 dB | extracted si_int1 | met |
-| thd_100k | at most -40 dBc | -59.3 dBc | -56.1 dBc | -56.6 dBc | extracted si_int1 | met |
+| gain_100k_typical | -0.5 to 0.5 dB | -0.040 dB | | | extracted si_int1 | met |
+| gain_100k | -0.5 to 0.5 dB | -0.040 dB | +0.091 dB | -0.213 dB | extracted si_int1 | met |
+| rejection_1m | at least 40 dB | 62.2 dB | 62.5 dB | 61.7 dB | extracted si_int1 | met |
+| thd_100k | at most -40 dBc | -58.8 dBc | -56.0 dBc | -60.9 dBc | extracted si_int1 | met |
 | power | at most 3.6 mW | 1.74 mW | | | extracted si_int1 | met |
-| offset_trimmed | -100 to 100 nA | 12.4 nA | 12.9 nA | 12.4 nA | extracted si_int1 | met |
-| offset_trimmed_mismatch | -100 to 100 nA, 8 samples | -18.4 to +7.0 nA | | | extracted si_int1 | met |
+| offset_trimmed | -100 to 100 nA | 12.5 nA | 12.9 nA | 12.2 nA | extracted si_int1 | met |
+| offset_trimmed_mismatch | -100 to 100 nA, 8 samples | -18.7 to +6.3 nA | | | extracted si_int1 | met |
 | offset_untrimmed_mismatch | printed | -521 to +473 nA | | | extracted si_int1 | printed |
 | trim_clocks | at most 200 | 97.1 | 97.1 | 97.1 | extracted si_int1 | met |
 | comparator_offset | -30 to 30 nA | 0 nA | 0 nA | 0 nA | schematic | met |
-| comparator_offset_mismatch | -30 to 30 nA, 20 samples | 0 nA in every sample | | | schematic | met |
+| comparator_offset_mismatch | -30 to 30 nA, 20 samples | 0 to 5 nA | | | schematic | met |
 | settle | at most 80 ns | 67.3 ns | 67.8 ns | 69.7 ns | extracted si_int1 | met |
 | settle_drawn (si_int1 configuration) | at most 80 ns | | 67.8 ns | | extracted si_int1 | met |
 | cmfb_phase_margin | at least 50 deg | 88.7 deg | 90.3 deg | 86.8 deg | extracted si_int1 | met |
 | headroom (1.8 V) | at least 0 mV | | 275.7 mV | | extracted si_int1 | met |
-| headroom_low_supply (1.62 V, own) | at least 0 mV | | 101.6 mV | | extracted si_int1 | met |
+| model_cutoff | 265 to 295 kHz | 274.6 kHz | 273.6 kHz | 276.3 kHz | model, from block simulations (extracted si_int1) | met |
+| model_agreement | -0.3 to 0.3 dB | -0.087 dB | -0.071 dB | +0.006 dB | model against extracted si_int1 | met |
+| sar_bench | 0 failures | 0 | | | Icarus, model | met |
+| sar_bench_cases | at least 100 | 1,082 | | | Icarus, model | met |
+| reset_test | 0 unknown outputs | 0 | | | Icarus | met |
+| flow_violations | 0 | 0 | | | OpenROAD, sky130_fd_sc_hd | met |
+| flow_setup_slack | at least 0 ns | 155.14 ns (slow and fast, 5 % derate) | | | OpenROAD | met |
+| flow_hold_slack | at least 0 ns | 0.23 ns (slow and fast, 5 % derate) | | | OpenROAD | met |
 | dynamic_range (stretch) | at least 60 dB | 43.0 dB | 43.0 dB | 43.0 dB | extracted si_int1 | missed, printed only |
-| bias_hold (own) | -10 to 10 % | -4.1 % | -8.5 % | +1.9 % | extracted si_int1 | met |
+| headroom_low_supply (1.62 V, own) | at least 0 mV | | 101.6 mV | | extracted si_int1 | met |
+| bias_hold (own) | -10 to 10 % | -4.1 % | -8.6 % | +1.9 % | extracted si_int1 | met |
 | cm_decay (own) | at most 0.5 | 0.135 | 0.140 | 0.137 | extracted si_int1 | met |
 | bias_lines (own) | -10 to 10 % | -2.8 to +1.6 % | -3.9 to +0.5 % | -2.7 to +2.1 % | schematic | met |
 | bias_lines_mismatch (own) | -10 to 10 %, 8 samples | -4.2 to +7.9 % | | | schematic | met |
-| decision_settle (own) | -10 to 10 nA | 0.11 nA | 0.03 nA | 0.28 nA | schematic | met |
+| decision_settle (own) | -10 to 10 nA | 0.12 nA | 0.03 nA | 0.29 nA | schematic | met |
 | sense_pass_drop (own) | at most 50 mV | 0.69 mV | 5.2 mV | 0.48 mV | schematic | met |
 | output_compliance (own) | at least 100 mV | 477 mV | 220 mV | 637 mV | schematic | met |
 | dac_steps (own) | -10 to 10 nA | -0.8 nA | -1.2 nA | -0.6 nA | schematic | met |
@@ -89,20 +96,24 @@ The model is not built. The whole sign-off's own table is left in
 | trim_sequence (own) | -40 to 40 nA | 19 nA | 19 nA | 19 nA | schematic, behavioural sense path | met |
 | branch_gain_si_int3 (own) | -5 to 5 % | -1.7 % | -2.4 % | -1.3 % | schematic | met |
 
+The three planted faults are caught in the same run: a halved branch of
+si_int3 (branch bench), si_int3's second storage device typed at si_int1's
+width (model_cutoff, 309.7 kHz at tt in a hand run), and trim_sar's keep
+decision inverted (sar_bench).
+
 The pins hold the differential output within 0.1 % of full scale for pin
 voltages from 0 to 1.22 V at tt, 0.40 to 1.01 V at ss (1.62 V, -40 C) and
 0 to 1.38 V at ff (1.98 V, 85 C), with si_int5 at full scale and the whole
 trim range on one pin (compliance bench). The next stage in the benches
 sits at 0.64 to 0.79 V over its swing of 10 uA +- 4.09 uA a pin.
 
-The comparator figure is the offset that the two searches leave, so it is
-exactly zero on the bench's 10 nA grid; the sense path's own offset, which
-the searches cancel, reaches -710 to +490 nA in the mismatch samples
-(d6a5ffb), and takes that share of the DAC's +-2.52 uA range. The
+The comparator figure is the offset that the two searches leave, the mean
+of two trip points on the bench's 10 nA grid, so it reads 0 or 5 nA. The
+sense path's own offset, which the searches cancel, reached -710 to +490 nA
+in the mismatch samples of d6a5ffb, and takes that share of the DAC's +-2.52 uA range. The
 drawn si_int1 alone (`signoff/si_int1.toml`) passes Magic DRC with no
 error, matches its schematic in netgen (99 devices, 27 ports) and settles in
-67.8 ns at ss on its extraction, where the drawn wiring adds 3,116 fF. The rows of the real-number model, the SAR bench and
-the OpenROAD flow are not built yet.
+67.8 ns at ss on its extraction, where the drawn wiring adds 3,116 fF.
 
 The open rows and unbuilt parts, with their reasons, are listed in
 `signoff/pending`. doc/failures.rst keeps each attempt at a missed limit,
@@ -167,8 +178,8 @@ The tests build everything from source (the ladder design and the tone
 start correction, the SAR for d_cosim), run the unit tests, run `signoff
 run` on each configuration in `signoff/` with as many simulations side by
 side as the CPU quota allows (`tools/cores.py`), and print the open items.
-CI calls exactly this. A clean-clone run took 72 minutes on 8 cores at
-d6a5ffb (doc/speed.rst).
+CI calls exactly this. A clean-clone run took 33 minutes on 8 cores at
+e844a3a, and 72 to 78 minutes on slower days (doc/speed.rst).
 
     make test
 
