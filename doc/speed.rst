@@ -224,6 +224,13 @@ only, because the command bench writes its own log. The 30 minutes are
 still missed by 3 minutes, and the 2-core estimate sits at the budget's
 100 minutes, so ``ci-time`` stays open.
 
+The clean-clone ``.ci/run`` of 58e494c (documents only changed since
+e844a3a, the same figures to the last digit) took 2,967 s (49 minutes) on a
+busier machine: startup ran at 705 to 1,065 s of analysis a run, 12,920 s
+of analysis time in all runs that print it, and ``run-cost`` estimates
+110 minutes for the whole sign-off stage on 2 cores, past the budget's 100,
+because the other runs' wall time rose to 4,870 s.
+
 The main job
 ------------
 
