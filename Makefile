@@ -42,20 +42,15 @@ build/rtl/trim_sar_tb.vvp: rtl/trim_sar.sv tests/trim_sar_tb.sv
 	mkdir -p build/rtl
 	$(IVERILOG) -g2012 -o $@ $^
 
-build/rtl/trim_sar_reset_tb.vvp: rtl/trim_sar.sv tests/trim_sar_reset_tb.sv
-	mkdir -p build/rtl
-	$(IVERILOG) -g2012 -o $@ $^
-
 # the start-up wait that the sampled design needs
 wait:
 	$(PYTHON) model/ladder_design.py --wait
 
 # measurement, ladder and SAR unit tests
-# The SAR bench around the model takes about 15 s and runs in the logic sign-off bench only.
-unit: build/rtl/trim_sar_tb.vvp build/rtl/trim_sar_reset_tb.vvp
+# The SAR bench around the model and the reset test run in the logic sign-off bench.
+unit: build/rtl/trim_sar_tb.vvp
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
 	vvp -n build/rtl/trim_sar_tb.vvp
-	vvp -n build/rtl/trim_sar_reset_tb.vvp | grep -x 'reset_unknown_outputs = 0'
 
 # trim_sar through the OpenROAD flow into build/flow, outside sign-off
 flow:

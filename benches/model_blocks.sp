@@ -5,13 +5,9 @@ Skalder model parameters: each integrator cell alone, a one-clock input pulse
 .param tclk = 200n
 .param amp_scale = 0
 
-* pulse amplitudes, differential: small, and each cell's design storage bias for the large one
-.param small = 2u
-.param large1 = 26u
-.param large2 = 33u
-.param large3 = 35u
-.param large4 = 22u
-.param large5 = 17u
+* The pulse amplitudes (small, and large1 to large5, each cell's design storage bias) are
+* written by model/model_params.py from its own constants and the sizing table, which its
+* derivation divides by.
 
 vsup vdd 0 {vdd}
 vgnd vss 0 0

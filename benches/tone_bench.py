@@ -9,7 +9,6 @@ simulations at the same corner and prints the model's gain less the transistors'
 import argparse
 import math
 import os
-import re
 import subprocess
 import sys
 
@@ -19,69 +18,7 @@ sys.path.insert(0, os.path.join(ROOT, "model"))
 
 import measure  # noqa: E402
 import model_params  # noqa: E402
-
-INCLUDE = re.compile(r"^\.include\s+\$ROOT/(\S+)\s*$", re.IGNORECASE)
-
-
-class BenchError(Exception):
-    pass
-
-
-def inline(path, root, depth=0):
-    """The deck's lines with every $ROOT include written in place and $ROOT made absolute.
-
-    ngspice does not expand $ROOT inside an included file, so the includes are inlined.
-    """
-    if depth > 5:
-        raise BenchError(f"{path}: includes nest too deep")
-    if not os.path.isfile(path):
-        raise BenchError(f"{path}: no such file")
-    lines = []
-    with open(path) as text:
-        for line in text.read().splitlines():
-            found = INCLUDE.match(line.strip())
-            if found:
-                lines += inline(os.path.join(root, found.group(1)), root, depth + 1)
-            else:
-                lines.append(line.replace("$ROOT", root))
-    return lines
-
-
-def compose(deck, header, netlist, root=ROOT):
-    lines = inline(deck, root)
-    return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + lines[1:]) + "\n"
-
-
-def figure(text, name):
-    """The value printed as 'name = number' by the deck; missing or garbled fails."""
-    found = re.findall(r"^\s*" + re.escape(name) + r"\s*=\s*(\S+)\s*$", text, re.MULTILINE)
-    if len(found) != 1:
-        raise BenchError(f"expected one '{name} = ' line, found {len(found)}")
-    try:
-        return float(found[0])
-    except ValueError:
-        raise BenchError(f"'{name} = {found[0]}' is not a number")
-
-
-def run_deck(folder, deck_path):
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    if not header or not netlist:
-        raise BenchError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set (run under signoff)")
-    name = os.path.splitext(os.path.basename(deck_path))[0]
-    with open(os.path.join(folder, ".spiceinit"), "w") as out:
-        out.write("\n".join(model_params.spice_init()) + "\n")
-    with open(os.path.join(folder, f"{name}.sp"), "w") as out:
-        out.write(compose(deck_path, header, netlist))
-    log = os.path.join(folder, f"{name}.log")
-    with open(log, "w") as out:
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=out,
-                                stderr=subprocess.STDOUT)
-    with open(log) as text:
-        output = text.read()
-    if result.returncode != 0 or re.search(r"^\s*Error", output, re.MULTILINE):
-        raise BenchError(f"ngspice failed on {name}.sp, see {log}")
-    return output
+import spice_deck  # noqa: E402
 
 
 def main(argv=None):
@@ -99,8 +36,10 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         # transistors
-        output = run_deck(args.dir, args.deck)
-        power = figure(output, "power_mw")
+        header, netlist = spice_deck.corner_files()
+        name = os.path.splitext(os.path.basename(args.deck))[0]
+        output = spice_deck.run(args.dir, name, spice_deck.compose(args.deck, header, netlist))
+        power = spice_deck.figure(output, "power_mw")
         time, value = measure.read_wrdata(os.path.join(args.dir, args.data))
         samples = measure.sample(time, value, args.start, args.period, args.count)
         amplitude = args.input_rms * 2 ** 0.5
@@ -124,13 +63,13 @@ def main(argv=None):
         # The transistors' first sample, read at the end of p1, holds the state that si_int5
         # stored on the clock before, so the model's window starts one clock earlier.
         first = int(round((args.start - args.read_at) / args.period)) - 1
-        model = model_params.main(["tone", "--dir", args.dir, "--first", str(first),
-                                   "--count", str(args.count), "--cycles", str(args.cycles),
-                                   "--amplitude", repr(amplitude), "--frequency", repr(args.frequency),
-                                   "--transistor-gain-db", repr(gain_db)])
-        if model != 0:
-            raise BenchError("the model run failed")
-    except (BenchError, measure.MeasureError, OSError) as error:
+        params_path, _ = model_params.corner_parameters(args.dir)
+        model_db = model_params.model_tone_gain(args.dir, params_path, first, args.count, args.cycles,
+                                                amplitude, args.frequency)
+        print(f"model_gain_db = {model_db:.4f}")
+        print(f"model_error_db = {model_db - gain_db:.4f}")
+    except (spice_deck.DeckError, model_params.ModelError, measure.MeasureError,
+            subprocess.CalledProcessError, OSError) as error:
         print(f"tone_bench: {error}", file=sys.stderr)
         return 1
     return 0

@@ -8,8 +8,9 @@ branch's gain, from the next its share left behind, and from the clock before it
 offset. The model (model/skalder_model.sv) then runs in Icarus.
 
     model_params.py model       the model bench: parameters, response, cutoff_khz
-    model_params.py tone ...    the model on the tone bench's stimulus, model_error_db
     model_params.py nominal     the design's own parameters, for the logic benches
+
+benches/tone_bench.py calls corner_parameters and model_tone_gain for the model's agreement.
 """
 
 import argparse
@@ -18,7 +19,6 @@ import os
 import re
 import subprocess
 import sys
-import tomllib
 
 import numpy as np
 
@@ -27,6 +27,8 @@ sys.path.insert(0, os.path.join(ROOT, "model"))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import ladder_design  # noqa: E402
+import measure  # noqa: E402
+import spice_deck  # noqa: E402
 from size_integrators import BIAS  # noqa: E402
 
 CLOCK = 200e-9
@@ -101,11 +103,15 @@ def control_lines():
     return lines
 
 
+def pulse_params():
+    """The block deck's pulse amplitudes: the small one, and each cell's design bias."""
+    lines = [f".param small = {SMALL:.4g}"]
+    lines += [f".param large{cell} = {bias * 1e-6:.4g}" for cell, bias in sorted(BIAS.items())]
+    return lines
+
+
 def block_deck(header, netlist, body=os.path.join(ROOT, "benches", "model_blocks.sp")):
-    with open(body) as text:
-        lines = text.read().splitlines()
-    title, rest = lines[0], lines[1:]
-    return "\n".join([title, f".include {header}", f".include {netlist}"] + rest + control_lines()) + "\n"
+    return spice_deck.compose(body, header, netlist, pulse_params()) + "\n".join(control_lines()) + "\n"
 
 
 def parse_samples(text):
@@ -318,34 +324,9 @@ def model_response(folder, params_path, points, amplitude=100e-9):
 
 # block simulations at the corner
 
-def spice_init():
-    """The simulator settings of the sign-off's plain decks, with the project's [spice] init."""
-    with open(os.path.join(ROOT, "signoff", "skalder.toml"), "rb") as text:
-        config = tomllib.load(text)
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10",
-             "set ngbehavior=hsa"]
-    return lines + list(config.get("spice", {}).get("init", []))
-
-
 def simulate_blocks(folder):
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    if not header or not netlist:
-        raise ModelError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set (run under signoff)")
-    with open(os.path.join(folder, ".spiceinit"), "w") as out:
-        out.write("\n".join(spice_init()) + "\n")
-    deck = os.path.join(folder, "model_blocks.sp")
-    with open(deck, "w") as out:
-        out.write(block_deck(header, netlist))
-    log = os.path.join(folder, "model_blocks.log")
-    with open(log, "w") as out:
-        result = subprocess.run(["ngspice", "-b", "model_blocks.sp"], cwd=folder, stdout=out,
-                                stderr=subprocess.STDOUT)
-    with open(log) as text:
-        output = text.read()
-    if result.returncode != 0 or re.search(r"^\s*Error", output, re.MULTILINE):
-        raise ModelError(f"the block simulation failed, see {log}")
-    return parse_samples(output)
+    header, netlist = spice_deck.corner_files()
+    return parse_samples(spice_deck.run(folder, "model_blocks", block_deck(header, netlist)))
 
 
 def corner_parameters(folder):
@@ -385,25 +366,25 @@ def tone_stimulus(samples, amplitude, frequency, sample_delay=93e-9):
     return stimulus
 
 
-def command_tone(args):
-    import measure
-    folder = args.dir
-    path, _ = corner_parameters(folder)
-    stimulus = os.path.join(folder, "model_stimulus.txt")
-    last = args.first + args.count
-    with open(stimulus, "w") as out:
-        for value in tone_stimulus(last, args.amplitude, args.frequency):
+def model_samples(binary, params_path, values, path):
+    """The model's output, one sample a clock, for input samples written to path."""
+    with open(path, "w") as out:
+        for value in values:
             out.write(f"{value:.9e}\n")
-    binary = compile_model(folder)
-    text = run_model(binary, path, f"+stimulus={stimulus}")
+    text = run_model(binary, params_path, f"+stimulus={path}")
     output = [float(line.split()[2]) for line in text.splitlines() if line.startswith("sample ")]
-    if len(output) != last:
-        raise ModelError(f"{len(output)} model samples for {last} inputs")
-    window = np.array(output[args.first:last])
-    model_db = 20 * math.log10(measure.tone_bins(window, [args.cycles])[0] / args.amplitude)
-    transistor_db = args.transistor_gain_db
-    print(f"model_gain_db = {model_db:.4f}")
-    print(f"model_error_db = {model_db - transistor_db:.4f}")
+    if len(output) != len(values):
+        raise ModelError(f"{len(output)} model samples for {len(values)} inputs")
+    return np.array(output)
+
+
+def model_tone_gain(folder, params_path, first, count, cycles, amplitude, frequency):
+    """The model's gain in dB on the tone deck's stimulus, over clocks first to first + count."""
+    binary = compile_model(folder)
+    values = tone_stimulus(first + count, amplitude, frequency)
+    output = model_samples(binary, params_path, values, os.path.join(folder, "model_stimulus.txt"))
+    window = output[first:first + count]
+    return 20 * math.log10(measure.tone_bins(window, [cycles])[0] / amplitude)
 
 
 def command_nominal(args):
@@ -415,27 +396,17 @@ def command_nominal(args):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("command", choices=["model", "tone", "nominal"])
+    parser.add_argument("command", choices=["model", "nominal"])
     parser.add_argument("--design", default=os.path.join(ROOT, "benches", "ladder_design.inc"))
     parser.add_argument("--out", default=None)
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
-    parser.add_argument("--first", type=int, default=35, help="first clock of the tone window")
-    parser.add_argument("--count", type=int, default=50)
-    parser.add_argument("--cycles", type=int, default=1)
-    parser.add_argument("--amplitude", type=float, default=5.6569e-6)
-    parser.add_argument("--frequency", type=float, default=100e3)
-    parser.add_argument("--transistor-gain-db", type=float, default=None)
     args = parser.parse_args(argv)
     try:
         if args.command == "model":
             command_model(args)
-        elif args.command == "nominal":
-            command_nominal(args)
         else:
-            if args.transistor_gain_db is None:
-                parser.error("tone needs --transistor-gain-db")
-            command_tone(args)
-    except (ModelError, subprocess.CalledProcessError, OSError) as error:
+            command_nominal(args)
+    except (ModelError, spice_deck.DeckError, subprocess.CalledProcessError, OSError) as error:
         print(f"model_params: {error}", file=sys.stderr)
         return 1
     return 0

@@ -38,15 +38,8 @@ def response_points():
 
 def thd_at(binary, params, folder, rms):
     amplitude = rms * 1e-6 * math.sqrt(2)
-    stimulus = os.path.join(folder, f"thd_{rms:g}.txt")
-    count = THD_LEAD + THD_CLOCKS
-    with open(stimulus, "w") as out:
-        for n in range(count):
-            out.write(f"{amplitude * math.sin(2 * math.pi * 100e3 * n * mp.CLOCK):.9e}\n")
-    text = mp.run_model(binary, params, f"+stimulus={stimulus}")
-    output = np.array([float(line.split()[2]) for line in text.splitlines() if line.startswith("sample ")])
-    if len(output) != count:
-        raise mp.ModelError(f"{len(output)} model samples for {count} inputs")
+    values = [amplitude * math.sin(2 * math.pi * 100e3 * n * mp.CLOCK) for n in range(THD_LEAD + THD_CLOCKS)]
+    output = mp.model_samples(binary, params, values, os.path.join(folder, f"thd_{rms:g}.txt"))
     window = output[THD_LEAD:]
     gain_db = 20 * math.log10(measure.tone_bins(window, [20])[0] / amplitude)
     return gain_db, measure.thd_dbc(window, 20)

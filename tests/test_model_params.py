@@ -12,7 +12,7 @@ sys.path.insert(0, os.path.join(ROOT, "model"))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import model_params as mp  # noqa: E402
-import tone_bench  # noqa: E402
+import spice_deck  # noqa: E402
 
 CASES = os.path.join(ROOT, "tests", "cases", "model")
 K = [0.25, 0.2, 0.15, 0.2, 0.25]
@@ -155,9 +155,9 @@ class ResponseFigures(unittest.TestCase):
             self.assertAlmostEqual(cycles, round(cycles), places=6)
 
 
-class ToneBenchDeck(unittest.TestCase):
+class CommandBenchDeck(unittest.TestCase):
     def test_inline_and_root(self):
-        text = tone_bench.compose(os.path.join(CASES, "deck_top.sp"), "/h.spice", "/n.spice", root=ROOT)
+        text = spice_deck.compose(os.path.join(CASES, "deck_top.sp"), "/h.spice", "/n.spice", root=ROOT)
         lines = text.splitlines()
         self.assertEqual(lines[0], "Inline test deck")
         self.assertEqual(lines[1:3], [".include /h.spice", ".include /n.spice"])
@@ -165,16 +165,25 @@ class ToneBenchDeck(unittest.TestCase):
         self.assertNotIn("$ROOT", text)
 
     def test_missing_include_fails(self):
-        with self.assertRaises(tone_bench.BenchError):
-            tone_bench.inline(os.path.join(CASES, "no_such.sp"), ROOT)
+        with self.assertRaises(spice_deck.DeckError):
+            spice_deck.inline(os.path.join(CASES, "no_such.sp"), ROOT)
 
     def test_figure(self):
-        self.assertEqual(tone_bench.figure("x\npower_mw = 1.74\n", "power_mw"), 1.74)
+        self.assertEqual(spice_deck.figure("x\npower_mw = 1.74\n", "power_mw"), 1.74)
 
     def test_figure_missing_or_garbled_fails(self):
         for text in ("nothing here\n", "power_mw = abc\n", "power_mw = 1\npower_mw = 2\n"):
-            with self.assertRaises(tone_bench.BenchError):
-                tone_bench.figure(text, "power_mw")
+            with self.assertRaises(spice_deck.DeckError):
+                spice_deck.figure(text, "power_mw")
+
+
+class BlockDeck(unittest.TestCase):
+    def test_pulses_follow_the_constants(self):
+        text = mp.block_deck("/h.spice", "/n.spice")
+        self.assertIn(f".param small = {mp.SMALL:.4g}", text)
+        for cell, bias in mp.BIAS.items():
+            self.assertIn(f".param large{cell} = {bias * 1e-6:.4g}", text)
+        self.assertEqual(text.count("\ntran "), len(mp.RUNS))
 
 
 class ToneStimulus(unittest.TestCase):
