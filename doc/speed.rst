@@ -231,6 +231,17 @@ of analysis time in all runs that print it, and ``run-cost`` estimates
 110 minutes for the whole sign-off stage on 2 cores, past the budget's 100,
 because the other runs' wall time rose to 4,870 s.
 
+The clean-clone ``.ci/run`` of 6967883 (documents only) took 2,754 s
+(46 minutes). That of bf43118, where tone_100k and the model bench share
+one deck runner (``benches/spice_deck.py``) and the reset test runs once,
+in the logic bench, took 2,474 s (41 minutes) with SIGNOFF PASS on both
+configurations and the same figures to the last digit (cutoff 274.608,
+273.582 and 276.347 kHz, model_agreement -0.0872, -0.0706 and +0.0063 dB
+at tt, ss and ff). ``run-cost`` counts 1,521 clocks with 9,766 s of
+analysis time, 70 minutes for them on 2 cores at 5.5 s a clock, and
+estimates 103 minutes for the whole sign-off stage with the other runs'
+3,981 s of wall time, so ``ci-time`` stays open.
+
 The main job
 ------------
 
