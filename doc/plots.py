@@ -18,8 +18,10 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
+sys.path.insert(0, os.path.join(ROOT, "model"))
 
 import measure  # noqa: E402
+import model_params  # noqa: E402
 
 SIZE = (6.0, 3.4)
 DPI = 100
@@ -86,10 +88,7 @@ def thd_plot(records, label, out):
 def trim_plot(params, label, out, offset_na=1079.0, sense_na=-137.0):
     build = os.path.join(ROOT, "build", "plots")
     os.makedirs(build, exist_ok=True)
-    binary = os.path.join(build, "trim_trace_tb.vvp")
-    subprocess.run(["iverilog", "-g2012", "-o", binary, os.path.join(ROOT, "rtl", "trim_sar.sv"),
-                    os.path.join(ROOT, "model", "skalder_model.sv"),
-                    os.path.join(ROOT, "benches", "trim_trace_tb.sv")], check=True)
+    binary = model_params.compile_model(build, os.path.join(ROOT, "benches", "trim_trace_tb.sv"), sar=True)
     result = subprocess.run(["vvp", "-n", binary, f"+model_params={params}", f"+offset_na={offset_na}",
                              f"+sense_na={sense_na}"], capture_output=True, text=True, check=True)
     rows = [line.split() for line in result.stdout.splitlines() if line.startswith("clock ")]

@@ -34,6 +34,8 @@ from size_integrators import BIAS  # noqa: E402
 CLOCK = 200e-9
 SLOW_CLOCK = 1e-6
 SMALL = 2e-6
+# the large pulse of each cell is its design storage bias
+LARGE = {cell: bias * 1e-6 for cell, bias in BIAS.items()}
 # clock_gen's storage switches open about 10 ns after the clock edge: read 2 ns before that
 SAMPLE_DELAY = 8e-9
 
@@ -106,7 +108,7 @@ def control_lines():
 def pulse_params():
     """The block deck's pulse amplitudes: the small one, and each cell's design bias."""
     lines = [f".param small = {SMALL:.4g}"]
-    lines += [f".param large{cell} = {bias * 1e-6:.4g}" for cell, bias in sorted(BIAS.items())]
+    lines += [f".param large{cell} = {amplitude:.4g}" for cell, amplitude in sorted(LARGE.items())]
     return lines
 
 
@@ -143,7 +145,7 @@ def parse_samples(text):
 
 def derive(samples, k, large=None):
     """Model parameters from the block samples. large: each cell's large pulse (A)."""
-    large = large or {cell: bias * 1e-6 for cell, bias in BIAS.items()}
+    large = large or LARGE
     params = {f"k_{n}": k[n - 1] for n in range(1, 6)}
     for cell, branches in BRANCHES.items():
         gains, settle_ratios, compression_ratios, retentions = {}, [], [], []
@@ -280,12 +282,12 @@ def response_grid():
     return points
 
 
-def compile_model(folder):
-    binary = os.path.join(folder, "model_tb.vvp")
-    command = ["iverilog", "-g2012", "-o", binary,
-               os.path.join(ROOT, "model", "skalder_model.sv"),
-               os.path.join(ROOT, "benches", "model_tb.sv")]
-    subprocess.run(command, check=True)
+def compile_model(folder, testbench=os.path.join(ROOT, "benches", "model_tb.sv"), sar=False):
+    """The model with its testbench (and trim_sar if asked) compiled into the folder."""
+    binary = os.path.join(folder, os.path.splitext(os.path.basename(testbench))[0] + ".vvp")
+    sources = [os.path.join(ROOT, "rtl", "trim_sar.sv")] if sar else []
+    sources += [os.path.join(ROOT, "model", "skalder_model.sv"), testbench]
+    subprocess.run(["iverilog", "-g2012", "-o", binary, *sources], check=True)
     return binary
 
 

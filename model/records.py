@@ -47,10 +47,7 @@ def thd_at(binary, params, folder, rms):
 
 def trim_record(params, folder):
     """The logic bench's trim cases around the model with these parameters."""
-    binary = os.path.join(folder, "trim_sar_model_tb.vvp")
-    subprocess.run(["iverilog", "-g2012", "-o", binary, os.path.join(ROOT, "rtl", "trim_sar.sv"),
-                    os.path.join(ROOT, "model", "skalder_model.sv"),
-                    os.path.join(ROOT, "tests", "trim_sar_model_tb.sv")], check=True)
+    binary = mp.compile_model(folder, os.path.join(ROOT, "tests", "trim_sar_model_tb.sv"), sar=True)
     result = subprocess.run(["vvp", "-n", binary, f"+model_params={params}"],
                             capture_output=True, text=True)
     lines = result.stdout.splitlines()

@@ -96,10 +96,11 @@ doc/datasheet.rst gives the figures with their curves.
 | trim_sequence (own) | -40 to 40 nA | 19 nA | 19 nA | 19 nA | schematic, behavioural sense path | met |
 | branch_gain_si_int3 (own) | -5 to 5 % | -1.7 % | -2.4 % | -1.3 % | schematic | met |
 
-The three planted faults are caught in the same run: a halved branch of
-si_int3 (branch bench), si_int3's second storage device typed at si_int1's
-width (model_cutoff, 309.7 kHz at tt in a hand run), and trim_sar's keep
-decision inverted (sar_bench).
+The three planted faults of this configuration are caught by the sign-off
+run: a halved branch of si_int3 (branch bench), si_int3's second storage
+device typed at si_int1's width (model_cutoff, 308.2 to 310.9 kHz over the
+corners in the clean-clone run of bf43118), and trim_sar's keep decision
+inverted (sar_bench).
 
 The pins hold the differential output within 0.1 % of full scale for pin
 voltages from 0 to 1.22 V at tt, 0.40 to 1.01 V at ss (1.62 V, -40 C) and
@@ -179,7 +180,8 @@ start correction, the SAR for d_cosim), run the unit tests, run `signoff
 run` on each configuration in `signoff/` with as many simulations side by
 side as the CPU quota allows (`tools/cores.py`), and print the open items.
 CI calls exactly this. A clean-clone run took 33 minutes on 8 cores at
-e844a3a, and 72 to 78 minutes on slower days (doc/speed.rst).
+e844a3a, 41 minutes at bf43118, and 72 to 78 minutes on slower days
+(doc/speed.rst).
 
     make test
 
