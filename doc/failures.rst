@@ -404,3 +404,17 @@ branch before its copy had settled and gave a cutoff of 262.5 kHz. With both
 changes the cells grow 0.2 to 0.4 % a clock, the model's cutoff is
 274.6 kHz at tt, and the agreement error is -0.087 dB at tt (tone_100k on
 the tree of fc39b07).
+
+Start-up wait against the model
+-------------------------------
+
+The 66-clock wait before the first decision was set on the sampled design,
+where the untrimmed offset settles within 10 nA. On the model with its tt
+parameters (``make records`` at e844a3a) si_int2 to si_int4 grow 0.2 to
+0.4 % a clock, so the ladder settles more slowly. At the first decisions it
+is still -8.8 to +17.2 nA from its settled value in 223 of the logic
+bench's 1,082 cases, and 2 boundary cases end at -40.5 and -40.4 nA against
+the plan's +-40 nA residual. The sign-off's logic bench runs on the
+design's parameters, where every case passes. No fix is in yet: the wait
+is to be taken from the ladder design at constants 1 % low, which the
+refitted ladder sets, and the row stays open as ``trim-wait-model``.

@@ -242,6 +242,13 @@ analysis time, 70 minutes for them on 2 cores at 5.5 s a clock, and
 estimates 103 minutes for the whole sign-off stage with the other runs'
 3,981 s of wall time, so ``ci-time`` stays open.
 
+The clean-clone ``.ci/run`` of eeaf3a9 (the model compiled through one
+function for the model bench, the records and the plots, with the same
+figures to the last digit) took 2,214 s (37 minutes), SIGNOFF PASS on both
+configurations. ``run-cost`` counts 8,940 s of analysis time and estimates
+101 minutes for the whole sign-off stage on 2 cores with the other runs'
+3,745 s of wall time.
+
 The main job
 ------------
 

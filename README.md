@@ -180,7 +180,7 @@ start correction, the SAR for d_cosim), run the unit tests, run `signoff
 run` on each configuration in `signoff/` with as many simulations side by
 side as the CPU quota allows (`tools/cores.py`), and print the open items.
 CI calls exactly this. A clean-clone run took 33 minutes on 8 cores at
-e844a3a, 41 minutes at bf43118, and 72 to 78 minutes on slower days
+e844a3a, 41 minutes at bf43118, 37 minutes at eeaf3a9, and 72 to 78 minutes on slower days
 (doc/speed.rst).
 
     make test
