@@ -4,16 +4,21 @@ IVERILOG ?= iverilog
 PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all model rtl layout layout-png wait unit flow signoff pending main records plots crossings test clean
+.PHONY: all model rtl layout layout-png wait unit flow signoff pending main records plots crossings passband test clean
 
 all: model rtl layout
 
-model: build/model/ladder_design.inc build/model/tone_start.inc
+model: build/model/ladder_design.inc build/model/tone_start.inc build/model/sizing.inc
 
 build/model/ladder_design.inc build/model/tone_start.inc: model/ladder_design.py
 	mkdir -p build/model
 	$(PYTHON) model/ladder_design.py --include build/model/ladder_design.inc \
 	  --tone-start build/model/tone_start.inc
+
+# the sizing table's bench figures, from the committed design constants
+build/model/sizing.inc: model/size_integrators.py model/ladder_design.py benches/ladder_design.inc
+	mkdir -p build/model
+	$(PYTHON) model/size_integrators.py --include build/model/sizing.inc > /dev/null
 
 # drawn si_int1, written by a klayout.db script (PYTHON_EXE has the klayout module)
 layout: build/gds/si_int1.gds
@@ -61,6 +66,13 @@ flow:
 signoff: all
 	@jobs=$$($(PYTHON) tools/cores.py) || exit 1; echo "signoff runs $$jobs simulations side by side"; \
 	status=0; for config in $(CONFIGS); do signoff run -j $$jobs $$config || status=1; done; exit $$status
+
+# the passband on transistors at tt, outside sign-off: tone_100k's run gives the header and
+# netlist, then twelve tones from 40 to 480 kHz run side by side (doc/passband.rst)
+passband: all
+	signoff sim signoff/skalder.toml tone_100k --corner tt --out build/passband/sim
+	@jobs=$$($(PYTHON) tools/cores.py) || exit 1; \
+	$(PYTHON) benches/passband.py --sim build/passband/sim/spec/tone_100k/tt --out build/passband/run --jobs $$jobs
 
 pending:
 	@echo "Open items (signoff/pending):"

@@ -8,6 +8,12 @@ vbiasmeter vdd vdd_bias 0
 biref vdd iref i = 10u * min(1, max(0, v(vdd, iref) / 0.1))
 xbias vdd_bias 0 iref vbn vbs vbc vbp vbpc vref vbyp idac isense bias_gen
 
+* si_int1's sizes from the sizing table
+.include $ROOT/benches/ladder_design.inc
+.include $ROOT/benches/sizing.inc
+.param wcopy1={ladder_k1 * store_w1}
+.csparam sink_bias1=sink_bias1 design_bias1=design_bias1
+
 * line loads of the five integrators and their CMFB
 * Gate area on each line summed over the cells, times 5.5 fF/um2 (two thirds of the
 * 8.3 fF/um2 oxide, as for saturated gates), to the rail of the device's source.
@@ -33,11 +39,11 @@ cload_isense isense vdd 0.11p $ the shift unit
 * gate is where the settled CMFB leaves it, vbs plus Y less vref.
 xysrc yrest vbp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=2 ad=23.2 as=23.2 pd=80.58 ps=80.58
 xcasc yrest vbc xrest 0 sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=40.58 ps=40.58
-xstore1 store1 yrest vdd vdd sky130_fd_pr__pfet_01v8 w=104 l=2 ad=30.16 as=30.16 pd=104.58 ps=104.58
-xstore2 store2 yrest vdd vdd sky130_fd_pr__pfet_01v8 w=104 l=2 ad=30.16 as=30.16 pd=104.58 ps=104.58
+xstore1 store1 yrest vdd vdd sky130_fd_pr__pfet_01v8 w={store_w1} l=2 ad={0.29 * store_w1} as={0.29 * store_w1} pd={store_w1 + 0.58} ps={store_w1 + 0.58}
+xstore2 store2 yrest vdd vdd sky130_fd_pr__pfet_01v8 w={store_w1} l=2 ad={0.29 * store_w1} as={0.29 * store_w1} pd={store_w1 + 0.58} ps={store_w1 + 0.58}
 vmeter_store1 store1 xrest 0
 vmeter_store2 store2 xrest 0
-xsink xrest cm 0 0 sky130_fd_pr__nfet_01v8 w=18 l=0.5 ad=5.22 as=5.22 pd=18.58 ps=18.58
+xsink xrest cm 0 0 sky130_fd_pr__nfet_01v8 w={sink_bias1 / 4u} l=0.5 ad={0.29 * sink_bias1 / 4u} as={0.29 * sink_bias1 / 4u} pd={sink_bias1 / 4u + 0.58} ps={sink_bias1 / 4u + 0.58}
 cstore yrest vdd 3.27p
 bcm cm 0 v = v(vbs) + v(yrest) - v(vref)
 cfold xrest 0 20f
@@ -52,19 +58,19 @@ ey ylevel 0 yrest 0 1
 * at 0.5 uA/sq, 5 uA into each bias diode of trim_dac and sense_load.
 xrep_vbn rep_vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=20.58 ps=20.58
 vmeter_vbn fold rep_vbn 0
-xrep_vbs rep_vbs vbs 0 0 sky130_fd_pr__nfet_01v8 w=18 l=0.5 ad=5.22 as=5.22 pd=18.58 ps=18.58
+xrep_vbs rep_vbs vbs 0 0 sky130_fd_pr__nfet_01v8 w={sink_bias1 / 4u} l=0.5 ad={0.29 * sink_bias1 / 4u} as={0.29 * sink_bias1 / 4u} pd={sink_bias1 / 4u + 0.58} ps={sink_bias1 / 4u + 0.58}
 vmeter_vbs fold rep_vbs 0
 xrep_vbp rep_vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=2 ad=23.2 as=23.2 pd=80.58 ps=80.58
 vmeter_vbp rep_vbp ylevel 0
-xrep_vref rep_vref vref vdd vdd sky130_fd_pr__pfet_01v8 w=104 l=2 ad=30.16 as=30.16 pd=104.58 ps=104.58
+xrep_vref rep_vref vref vdd vdd sky130_fd_pr__pfet_01v8 w={store_w1} l=2 ad={0.29 * store_w1} as={0.29 * store_w1} pd={store_w1 + 0.58} ps={store_w1 + 0.58}
 vmeter_vref rep_vref fold 0
 
 * vbpc: a K1 branch copy under its cascode, against the same copy with the storage
 * device's own drain voltage, which is what the branch is meant to copy
-xrep_copy rep_copy yrest vdd vdd sky130_fd_pr__pfet_01v8 w=30.54 l=2 ad=8.86 as=8.86 pd=31.12 ps=31.12
-xrep_copyc rep_vbpc vbpc rep_copy vdd sky130_fd_pr__pfet_01v8 w=30.54 l=0.5 ad=8.86 as=8.86 pd=31.12 ps=31.12
+xrep_copy rep_copy yrest vdd vdd sky130_fd_pr__pfet_01v8 w={wcopy1} l=2 ad={0.29 * wcopy1} as={0.29 * wcopy1} pd={wcopy1 + 0.58} ps={wcopy1 + 0.58}
+xrep_copyc rep_vbpc vbpc rep_copy vdd sky130_fd_pr__pfet_01v8 w={wcopy1} l=0.5 ad={0.29 * wcopy1} as={0.29 * wcopy1} pd={wcopy1 + 0.58} ps={wcopy1 + 0.58}
 vmeter_vbpc rep_vbpc fold 0
-xrep_plain rep_plain yrest vdd vdd sky130_fd_pr__pfet_01v8 w=30.54 l=2 ad=8.86 as=8.86 pd=31.12 ps=31.12
+xrep_plain rep_plain yrest vdd vdd sky130_fd_pr__pfet_01v8 w={wcopy1} l=2 ad={0.29 * wcopy1} as={0.29 * wcopy1} pd={wcopy1 + 0.58} ps={wcopy1 + 0.58}
 vmeter_plain rep_plain fold 0
 
 .control
@@ -95,11 +101,11 @@ meas tran i_supply avg i(vbiasmeter) from=18u to=20u
 * is compared with sfold, the drain level at which bias_gen sets vbs, and vbyp with
 * the fold node.
 let e_vbn = (i_vbn / 10u - 1) * 100
-let e_vbs = (i_vbs / 72u - 1) * 100
+let e_vbs = (i_vbs / sink_bias1 - 1) * 100
 let e_vbc = (v_fold / v_sfold - 1) * 100
 let e_vbp = (i_vbp / 20u - 1) * 100
 let e_vbpc = (i_vbpc / i_plain - 1) * 100
-let e_vref = (i_vref / 26u - 1) * 100
+let e_vref = (i_vref / design_bias1 - 1) * 100
 let e_vbyp = (v_vbyp / v_fold - 1) * 100
 let e_idac = (i_idac / 5u - 1) * 100
 let e_isense = (i_isense / 5u - 1) * 100

@@ -1,5 +1,6 @@
 si_int5 output compliance through sense_load's pass gates, both pins swept together
 .include $ROOT/benches/cell_bench.inc
+.include $ROOT/benches/ladder_design.inc
 
 * full scale and the next stage's swing
 * Full scale is the 0 dB differential output peak for 4 uA rms in (5.66 uA), and the window is
@@ -10,8 +11,7 @@ si_int5 output compliance through sense_load's pass gates, both pins swept toget
 .param ibias=10u
 .param ihigh={ibias + fullscale / 2 + trimrange / 2}
 .param ilow={ibias - fullscale / 2 - trimrange / 2}
-.param k5=0.2937
-.param istate={fullscale / (4 * k5)}
+.param istate={fullscale / (4 * ladder_k5)}
 .csparam fullscale=fullscale supply=vdd
 
 * supply, bias and phases
@@ -22,7 +22,7 @@ xphases p1 p1b p1e p1eb p2 p2b p2e p2eb pse pseb held_phases on1=0 on2=1 sense=1
 
 * stored state at full scale
 * The output copies are 2 K5 of device 2, so device 2 holds fullscale / (4 K5) a side
-* (4.82 uA) for a 5.66 uA differential output.
+* (5.21 uA) for a 5.66 uA differential output.
 ipkp x5p 0 {istate}
 ipkn 0 x5n {istate}
 

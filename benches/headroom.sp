@@ -1,6 +1,8 @@
 si_int1 headroom, knee of the copied signal with the supply swept down
 
 .include $ROOT/benches/cell_bench.inc
+.include $ROOT/benches/ladder_design.inc
+.include $ROOT/benches/sizing.inc
 
 * supply and bias
 vsup vdd 0 {vdd}
@@ -25,12 +27,13 @@ cpd inp 0 1p
 iinn vdd inn 10u
 
 * stored state at its in-ladder peaks
-* The sampled-data ladder takes si_int1's output to 0.935 of the input peak (near 308 kHz),
-* so device 2 swings by 0.935 / K1 = 3.18 input peaks, 9.0 uA a side at 4 uA rms differential.
+* The sampled-data ladder takes si_int1's state to state_peak1 of the input peak, so device 2
+* swings by state_peak1 / K1 input peaks a side (9.4 uA at 4 uA rms differential).
 * Side p holds the positive peak and side n the negative one, so the two branch currents
 * differ by the copied signal. The pins are steered to vbyp on p2, so the peak goes onto xp/xn.
-ipkp xp 0 9.0u
-ipkn 0 xn 9.0u
+.param istored={state_peak1 / ladder_k1 * input_peak}
+ipkp xp 0 {istored}
+ipkn 0 xn {istored}
 
 * cell under test, its branch into fold-node levels
 xint1 vdd vss inp inn xp xn o2p o2n vbn vbs vbc vbp vbpc vref vbyp

@@ -14,6 +14,9 @@ import sys
 
 import numpy as np
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "model"))
+import size_integrators  # noqa: E402
+
 
 class MeasureError(Exception):
     pass
@@ -196,7 +199,10 @@ def bias_error_pct(currents, design):
 
 def bias_figures(args):
     currents = read_indexed(os.path.join(args.dir, args.data))
-    per_cell = [float(b) * 1e-6 for b in args.design_ua.split(",")]
+    if args.design_ua:
+        per_cell = [float(b) * 1e-6 for b in args.design_ua.split(",")]
+    else:
+        per_cell = [size_integrators.BIAS[n] * 1e-6 for n in range(1, 6)]
     design = np.repeat(per_cell, args.per_cell)
     error, worst = bias_error_pct(currents, design)
     print(f"bias_error_pct = {error:.2f}")
@@ -237,7 +243,8 @@ def main(argv=None):
     parser.add_argument("--cycles-high", type=int, default=10)
     parser.add_argument("--input-rms-high", type=float, default=2e-6)
     parser.add_argument("--design", default="ladder_gain_100k_db")
-    parser.add_argument("--design-ua", default="26,33,35,22,17", help="storage bias a cell, uA")
+    parser.add_argument("--design-ua", default=None,
+                        help="storage bias a cell, uA (default: the sizing table, model/size_integrators.py)")
     parser.add_argument("--per-cell", type=int, default=4, help="storage devices a cell")
     args = parser.parse_args(argv)
     if args.figure in ("tone", "two_tone") and (args.start is None or args.input_rms is None):

@@ -55,7 +55,7 @@ Cdone done 0 100f
 .control
 set num_threads=1
 save v(vdd) v(level_na) v(done) v(cal) v(enable) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(cross)
-tran 1n 20.4u
+tran 1n 23.6u
 
 * hand-back and final code
 let half = vecmax(v(vdd)) / 2

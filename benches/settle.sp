@@ -1,6 +1,11 @@
 si_int1 settling, full-scale step from a neighbour branch on each phase, and common-mode decay
 
 .include $ROOT/benches/cell_bench.inc
+.include $ROOT/benches/sizing.inc
+
+* neighbour branch widths, si_int2's copy and sink densities
+.param wcopy={branch_bias2 / 0.25u}
+.param wsink={branch_bias2 / 0.5u}
 
 * bench copy: bias, si_int1 with photodiode and neighbour branch, si_int2 as load
 .subckt settle_copy vdd vss p1s p1bs p1es p1ebs p2s p2bs p2es p2ebs pses psebs cmstep=0
@@ -12,20 +17,20 @@ iinp vdd inp 10u
 cpd inp 0 1p
 iinn vdd inn 10u
 
-* neighbour branch, a copy of si_int2's (K2 = 0.2329, 7.69 uA bias a side)
+* neighbour branch, a copy of si_int2's at its design bias a side
 * The step is 5.66 uA differential, set while the branch is bypassed, so it reaches xp/xn at the p1 steering edge.
-idrvp dp 0 pwl(0 7.69u 1310n 7.69u 1311n 10.52u)
-idrvn dn 0 pwl(0 7.69u 1310n 7.69u 1311n 4.86u)
-xdiop dp dp vdd vdd sky130_fd_pr__pfet_01v8 w=30.74 l=2 ad=8.915 as=8.915 pd=31.32 ps=31.32
-xcpyp bcp dp vdd vdd sky130_fd_pr__pfet_01v8 w=30.74 l=2 ad=8.915 as=8.915 pd=31.32 ps=31.32
-xcasp bop vbpc bcp vdd sky130_fd_pr__pfet_01v8 w=30.74 l=0.5 ad=8.915 as=8.915 pd=31.32 ps=31.32
-xsnkp bop vbn vss vss sky130_fd_pr__nfet_01v8 w=15.37 l=4 ad=4.457 as=4.457 pd=15.95 ps=15.95
+idrvp dp 0 pwl(0 {branch_bias2} 1310n {branch_bias2} 1311n {branch_bias2 + input_peak})
+idrvn dn 0 pwl(0 {branch_bias2} 1310n {branch_bias2} 1311n {branch_bias2 - input_peak})
+xdiop dp dp vdd vdd sky130_fd_pr__pfet_01v8 w={wcopy} l=2 ad={0.29 * wcopy} as={0.29 * wcopy} pd={wcopy + 0.58} ps={wcopy + 0.58}
+xcpyp bcp dp vdd vdd sky130_fd_pr__pfet_01v8 w={wcopy} l=2 ad={0.29 * wcopy} as={0.29 * wcopy} pd={wcopy + 0.58} ps={wcopy + 0.58}
+xcasp bop vbpc bcp vdd sky130_fd_pr__pfet_01v8 w={wcopy} l=0.5 ad={0.29 * wcopy} as={0.29 * wcopy} pd={wcopy + 0.58} ps={wcopy + 0.58}
+xsnkp bop vbn vss vss sky130_fd_pr__nfet_01v8 w={wsink} l=4 ad={0.29 * wsink} as={0.29 * wsink} pd={wsink + 0.58} ps={wsink + 0.58}
 xstrp bop p2b xp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58
 xbypp bop p1b vbyp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58
-xdion dn dn vdd vdd sky130_fd_pr__pfet_01v8 w=30.74 l=2 ad=8.915 as=8.915 pd=31.32 ps=31.32
-xcpyn bcn dn vdd vdd sky130_fd_pr__pfet_01v8 w=30.74 l=2 ad=8.915 as=8.915 pd=31.32 ps=31.32
-xcasn bon vbpc bcn vdd sky130_fd_pr__pfet_01v8 w=30.74 l=0.5 ad=8.915 as=8.915 pd=31.32 ps=31.32
-xsnkn bon vbn vss vss sky130_fd_pr__nfet_01v8 w=15.37 l=4 ad=4.457 as=4.457 pd=15.95 ps=15.95
+xdion dn dn vdd vdd sky130_fd_pr__pfet_01v8 w={wcopy} l=2 ad={0.29 * wcopy} as={0.29 * wcopy} pd={wcopy + 0.58} ps={wcopy + 0.58}
+xcpyn bcn dn vdd vdd sky130_fd_pr__pfet_01v8 w={wcopy} l=2 ad={0.29 * wcopy} as={0.29 * wcopy} pd={wcopy + 0.58} ps={wcopy + 0.58}
+xcasn bon vbpc bcn vdd sky130_fd_pr__pfet_01v8 w={wcopy} l=0.5 ad={0.29 * wcopy} as={0.29 * wcopy} pd={wcopy + 0.58} ps={wcopy + 0.58}
+xsnkn bon vbn vss vss sky130_fd_pr__nfet_01v8 w={wsink} l=4 ad={0.29 * wsink} as={0.29 * wsink} pd={wsink + 0.58} ps={wsink + 0.58}
 xstrn bon p2b xn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58
 xbypn bon p1b vbyp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58
 

@@ -1,6 +1,7 @@
 Skalder startup: supply ramp, reset release, offset trim with the input at zero
 .include $ROOT/cells/skalder_top.spice
 .include $ROOT/benches/whole_circuit.inc
+.include $ROOT/benches/sizing.inc
 
 * supply ramps over 1 us, reset released at 1.55 us, clock 0 of the trim at 1.6 us
 vdd vdd 0 pwl(0 0 1u {vdd})
@@ -22,10 +23,10 @@ erg2p rg2p 0 xdut.xint1.g2_p 0 1
 erg2n rg2n 0 xdut.xint1.g2_n 0 1
 erxp rxp 0 xdut.x1p 0 1
 erxn rxn 0 xdut.x1n 0 1
-xrep1p rd1p rg1p vdd vdd sky130_fd_pr__pfet_01v8 w=104 l=2 ad=30.16 as=30.16 pd=104.58 ps=104.58
-xrep1n rd1n rg1n vdd vdd sky130_fd_pr__pfet_01v8 w=104 l=2 ad=30.16 as=30.16 pd=104.58 ps=104.58
-xrep2p rd2p rg2p vdd vdd sky130_fd_pr__pfet_01v8 w=104 l=2 ad=30.16 as=30.16 pd=104.58 ps=104.58
-xrep2n rd2n rg2n vdd vdd sky130_fd_pr__pfet_01v8 w=104 l=2 ad=30.16 as=30.16 pd=104.58 ps=104.58
+xrep1p rd1p rg1p vdd vdd sky130_fd_pr__pfet_01v8 w={store_w1} l=2 ad={0.29 * store_w1} as={0.29 * store_w1} pd={store_w1 + 0.58} ps={store_w1 + 0.58}
+xrep1n rd1n rg1n vdd vdd sky130_fd_pr__pfet_01v8 w={store_w1} l=2 ad={0.29 * store_w1} as={0.29 * store_w1} pd={store_w1 + 0.58} ps={store_w1 + 0.58}
+xrep2p rd2p rg2p vdd vdd sky130_fd_pr__pfet_01v8 w={store_w1} l=2 ad={0.29 * store_w1} as={0.29 * store_w1} pd={store_w1 + 0.58} ps={store_w1 + 0.58}
+xrep2n rd2n rg2n vdd vdd sky130_fd_pr__pfet_01v8 w={store_w1} l=2 ad={0.29 * store_w1} as={0.29 * store_w1} pd={store_w1 + 0.58} ps={store_w1 + 0.58}
 vrep1p rd1p rxp 0
 vrep1n rd1n rxn 0
 vrep2p rd2p rxp 0
@@ -41,11 +42,11 @@ save @m.xdut.xint4.xstore1_p.msky130_fd_pr__pfet_01v8[id] @m.xdut.xint4.xstore1_
 save @m.xdut.xint5.xstore1_p.msky130_fd_pr__pfet_01v8[id] @m.xdut.xint5.xstore1_n.msky130_fd_pr__pfet_01v8[id] @m.xdut.xint5.xstore2_p.msky130_fd_pr__pfet_01v8[id] @m.xdut.xint5.xstore2_n.msky130_fd_pr__pfet_01v8[id]
 * one 'time:' line a time point in the log, for tools/main_job.py
 trace time
-tran 1n 22.2u
+tran 1n 25.4u
 let start = 1.6u
 let idiff = (i(voutp) - i(voutn)) * 1e9
 
-* end of the wait: cal rises on clock 65, the 66th edge after reset release, and the
+* end of the wait: cal rises on clock 81, the 82nd edge after reset release, and the
 * outputs leave the pins
 meas tran cal_at when v(xdut.cal)=0.9 rise=1
 let cal_clock = floor((cal_at - start) / 200n)

@@ -65,13 +65,12 @@ def state_matrices(k):
 def response(k, freqs, gain=2.0):
     """Output samples (2 a5) over input samples, complex, at each frequency."""
     a, b = state_matrices(k)
-    out = []
-    for f in np.atleast_1d(freqs):
-        z = np.exp(2j * np.pi * f / F_CLOCK)
-        x = np.linalg.solve(z * np.eye(5) - a, b)
-        # a5 of clock n against u of clock n: the update above gives a5[n] at index n+1
-        out.append(gain * x[2] * z)
-    return np.array(out)
+    freqs = np.atleast_1d(np.asarray(freqs, dtype=float))
+    z = np.exp(2j * np.pi * freqs / F_CLOCK)
+    x = np.linalg.solve(z[:, None, None] * np.eye(5)[None] - a[None],
+                        np.broadcast_to(b.astype(complex), (len(freqs), 5))[..., None])[..., 0]
+    # a5 of clock n against u of clock n: the update above gives a5[n] at index n+1
+    return gain * x[:, 2] * z
 
 
 def states(k, freqs):
@@ -89,52 +88,121 @@ def poles(k):
     return np.linalg.eigvals(state_matrices(k)[0])
 
 
-def measure(k):
-    """Ripple (dB), -3 dB frequency (Hz) and spread of the passband peaks (dB)."""
-    freqs = np.linspace(1.0, 600e3, 12001)
+# the passband is read on a 25 Hz grid from DC
+GRID_STEP = 25.0
+GRID_TOP = 330e3
+
+
+def gain_db(k, top=GRID_TOP, step=GRID_STEP):
+    """Frequencies from DC and the gain there in dB against the DC gain."""
+    freqs = np.arange(0.0, top + step / 2, step)
     db = 20 * np.log10(np.abs(response(k, freqs)))
-    peak = db.max()
-    below = np.nonzero(db < peak - 3.0)[0]
+    return freqs, db - db[0]
+
+
+def cutoff(k, step=GRID_STEP):
+    """-3 dB point against the DC gain (Hz), the first fall through it, interpolated in dB."""
+    freqs, db = gain_db(k, step=step)
+    below = np.nonzero(db <= -3.0)[0]
     if len(below) == 0:
-        raise ValueError("no -3 dB point below 600 kHz")
+        raise ValueError(f"no -3 dB point below {GRID_TOP / 1e3:.0f} kHz")
     i = below[0]
-    f3 = freqs[i - 1] + (freqs[i] - freqs[i - 1]) * (db[i - 1] - (peak - 3.0)) / (db[i - 1] - db[i])
-    passband = db[:i]
-    inner = range(1, len(passband) - 1)
-    maxima = [passband[0]] + [passband[j] for j in inner
-                              if passband[j] >= passband[j - 1] and passband[j] > passband[j + 1]]
-    minima = [passband[j] for j in inner
-              if passband[j] <= passband[j - 1] and passband[j] < passband[j + 1]]
-    ripple = peak - min(minima) if minima else 0.0
-    return ripple, f3, max(maxima) - min(maxima)
+    return freqs[i - 1] + (freqs[i] - freqs[i - 1]) * (-3.0 - db[i - 1]) / (db[i] - db[i - 1])
+
+
+def spread(k, edge):
+    """Peak-to-peak gain (dB) from DC to the edge."""
+    freqs, db = gain_db(k, top=edge)
+    return float(db.max() - db.min())
+
+
+def ripple_edge(k, ripple_db=RIPPLE_DB, step=GRID_STEP):
+    """Highest frequency (Hz) up to which the gain from DC stays within ripple_db peak to peak."""
+    freqs, db = gain_db(k, step=step)
+    width = np.maximum.accumulate(db) - np.minimum.accumulate(db)
+    outside = np.nonzero(width > ripple_db)[0]
+    if len(outside) == 0:
+        raise ValueError(f"the gain stays within {ripple_db} dB up to {GRID_TOP / 1e3:.0f} kHz")
+    i = outside[0]
+    # the crossing of the band's floor (or ceiling, on a rise), interpolated between grid points
+    if db[i] < db[i - 1]:
+        level = np.maximum.accumulate(db)[i - 1] - ripple_db
+    else:
+        level = np.minimum.accumulate(db)[i - 1] + ripple_db
+    return freqs[i - 1] + (freqs[i] - freqs[i - 1]) * (level - db[i - 1]) / (db[i] - db[i - 1])
+
+
+def extrema(k, edge):
+    """Peaks (DC counted) and valleys of the gain from DC to the edge, each as (Hz, dB)."""
+    freqs, db = gain_db(k, top=edge)
+    peaks, valleys = [(freqs[0], db[0])], []
+    for j in range(1, len(db) - 1):
+        if db[j] > db[j - 1] and db[j] >= db[j + 1]:
+            peaks.append((freqs[j], db[j]))
+        elif db[j] < db[j - 1] and db[j] <= db[j + 1]:
+            valleys.append((freqs[j], db[j]))
+    return peaks, valleys
+
+
+def measure(k):
+    """Ripple edge (Hz), -3 dB point from the DC gain (Hz) and the spread to the edge (dB)."""
+    edge = ripple_edge(k)
+    return edge, cutoff(k), spread(k, edge)
 
 
 def symmetric(params):
     return [params[0], params[1], params[2], params[1], params[0]]
 
 
-def fit():
-    """Damped Newton steps on K1 = K5, K2 = K4 and K3.
+def scaled_to_cutoff(ratios, target=F_CUTOFF, step=GRID_STEP):
+    """K1 = K5 = s, K2 = K4 = s r2 and K3 = s r3, with s found by secant steps for the -3 dB point.
 
-    The targets are 0.1 dB of ripple, a 280 kHz -3 dB point and passband
-    peaks of equal height (equiripple). The start is the LC prototype at the
-    ripple edge, K = omega T / g.
+    The -3 dB point moves almost in proportion to a uniform scale of K.
     """
-    omega_t = 2 * math.pi * F_CUTOFF / F_CLOCK * 246.8 / 280.0
-    params = np.array(symmetric([omega_t / g for g in chebyshev_g(RIPPLE_DB)])[:3])
-    for _ in range(60):
-        ripple, f3, spread = measure(symmetric(params))
-        error = np.array([ripple - RIPPLE_DB, (f3 - F_CUTOFF) / 1e3, spread])
-        if max(abs(error)) < 2e-4:
-            return params
-        jac = np.zeros((3, 3))
-        for j in range(3):
-            trial = params.copy()
-            trial[j] += 1e-4
-            jac[:, j] = (np.array(measure(symmetric(trial))) - [ripple, f3, spread]) / 1e-4
-            jac[1, j] /= 1e3
-        params = params - 0.7 * np.linalg.solve(jac, error)
-    raise RuntimeError("fit did not converge")
+    base = np.array(symmetric([1.0, ratios[0], ratios[1]]))
+    scale = 0.25
+    for _ in range(20):
+        f3 = cutoff(base * scale, step)
+        if abs(f3 - target) < 0.01:
+            break
+        scale *= target / f3
+    else:
+        raise ValueError("the -3 dB point did not converge")
+    return list(base * scale)
+
+
+def fit():
+    """K1 = K5, K2 = K4 and K3 for the widest passband within RIPPLE_DB peak to peak.
+
+    Every trial is scaled so that its -3 dB point from the DC gain is at 280 kHz. A z^-1
+    termination's conductance falls as cos(pi f / fclk), so the sampled response is not exactly
+    equiripple, and the target is the ripple edge, pushed out as far as the 0.1 dB allow. The
+    edge jumps where a valley leaves the band, so a coarse grid of K2 / K1 and K3 / K1 on a
+    250 Hz grid of frequencies finds the right region, and a pattern search on the fine grid
+    ends there.
+    """
+    def edge_of(ratios, step=GRID_STEP):
+        try:
+            return ripple_edge(scaled_to_cutoff(ratios, step=step), step=step)
+        except ValueError:
+            return 0.0
+
+    coarse = [(edge_of(np.array([r2, r3]), step=250.0), r2, r3)
+              for r2 in np.arange(0.60, 0.951, 0.025) for r3 in np.arange(0.40, 0.851, 0.025)]
+    _, r2, r3 = max(coarse)
+    ratios = np.array([r2, r3])
+    best = edge_of(ratios)
+    step = 0.0125
+    while step > 2e-5:
+        for move in ([step, 0.0], [-step, 0.0], [0.0, step], [0.0, -step]):
+            trial = ratios + move
+            edge = edge_of(trial)
+            if edge > best + 1.0:
+                best, ratios = edge, trial
+                break
+        else:
+            step /= 2
+    return np.array(scaled_to_cutoff(ratios)[:3])
 
 
 def lc_state_peaks(ripple_db=RIPPLE_DB):
@@ -254,13 +322,16 @@ TONE_STARTS = {
 }
 
 
-def write_tone_start(path, k, step_at=150e-9, edge=2e-9):
+def write_tone_start(path, k, starts=None, step_at=150e-9, edge=2e-9, **fit):
     """Subcircuits of PWL current sources, one a deck, holding each correction sample from
-    phase 2 of the clock before, so that it is flat while si_int1 samples its input."""
+    phase 2 of the clock before, so that it is flat while si_int1 samples its input.
+
+    starts maps each subcircuit's name to its tones (TONE_STARTS by default), and fit passes
+    the correction's clocks and weight on to start_correction."""
     period = 1.0 / F_CLOCK
     lines = ["* Skalder tone start corrections, generated by model/ladder_design.py; do not edit"]
-    for name, tones in TONE_STARTS.items():
-        correction = start_correction(k, tones)
+    for name, tones in (starts or TONE_STARTS).items():
+        correction = start_correction(k, tones, **fit)
         points = [(0.0, correction[0])]
         for n in range(1, len(correction) + 1):
             level = correction[n] if n < len(correction) else 0.0
@@ -275,10 +346,10 @@ def write_tone_start(path, k, step_at=150e-9, edge=2e-9):
         out.write("\n".join(lines) + "\n")
 
 
-def write_include(path, k, gains, ripple, f3):
+def write_include(path, k, gains, edge, f3):
     lines = [
         "* Skalder ladder design gains, generated by model/ladder_design.py; do not edit",
-        f"* fitted ripple {ripple:.4f} dB, -3 dB point {f3 / 1e3:.2f} kHz",
+        f"* within {RIPPLE_DB} dB peak to peak from DC to {edge / 1e3:.2f} kHz, -3 dB point {f3 / 1e3:.2f} kHz from the DC gain",
     ]
     for i, value in enumerate(k, 1):
         lines.append(f".param ladder_k{i} = {value:.6f}")
@@ -286,6 +357,11 @@ def write_include(path, k, gains, ripple, f3):
         lines.append(f".param {name} = {value:.6f}")
     with open(path, "w") as out:
         out.write("\n".join(lines) + "\n")
+
+
+# The transistors' constants may sit this much low (the branch budget), and slower constants
+# need a longer wait, so the wait is taken there.
+WAIT_SCALE = 0.99
 
 
 def main(argv=None):
@@ -298,13 +374,15 @@ def main(argv=None):
 
     k = symmetric(fit())
     if args.wait:
-        clocks = wait_clocks(k)
+        slow = [value * WAIT_SCALE for value in k]
+        clocks = wait_clocks(slow)
         for cell, count in clocks.items():
-            print(f"offset entering si_int{cell}: within 10 nA after {count} clocks")
+            print(f"offset entering si_int{cell}: within 10 nA after {count} clocks at K {WAIT_SCALE:g} of design")
         print(f"wait = {max(clocks.values())} clocks")
         return 0
 
-    ripple, f3, spread = measure(k)
+    edge, f3, spread_edge = measure(k)
+    peaks, valleys = extrema(k, edge)
     radius = max(abs(poles(k)))
     gains = {
         "ladder_gain_100k_db": 20 * math.log10(abs(response(k, 100e3)[0])),
@@ -313,12 +391,17 @@ def main(argv=None):
     sampled_peaks = states(k, np.linspace(1.0, F_CLOCK / 2, 5001)).max(axis=0)
 
     print("K = " + ", ".join(f"{v:.4f}" for v in k))
-    print(f"ripple = {ripple:.4f} dB, peak spread = {spread:.5f} dB, f3 = {f3 / 1e3:.2f} kHz, pole radius = {radius:.4f}")
+    print(f"edge = {edge / 1e3:.2f} kHz, spread to the edge = {spread_edge:.4f} dB, "
+          f"f3 from DC = {f3 / 1e3:.2f} kHz, pole radius = {radius:.4f}")
+    print("peaks (kHz, dB): " + ", ".join(f"{f / 1e3:.1f} {d:+.4f}" for f, d in peaks))
+    print("valleys (kHz, dB): " + ", ".join(f"{f / 1e3:.1f} {d:+.4f}" for f, d in valleys))
     for name, value in gains.items():
         print(f"{name} = {value:.4f}")
     print("LC prototype state peaks over input: " + ", ".join(f"{v:.3f}" for v in lc_state_peaks()))
     print("sampled state peaks over input (a1 b2 a3 b4 a5): " + ", ".join(f"{v:.3f}" for v in sampled_peaks))
-    write_include(args.include, k, gains, ripple, f3)
+    clocks = wait_clocks([value * WAIT_SCALE for value in k])
+    print(f"wait = {max(clocks.values())} clocks (--wait)")
+    write_include(args.include, k, gains, edge, f3)
     if args.tone_start:
         write_tone_start(args.tone_start, k)
     return 0

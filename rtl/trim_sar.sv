@@ -1,10 +1,10 @@
 // Start-up offset trim: two six-bit successive-approximation searches, direct and crossed.
-// After reset release the DAC stays dumped for 66 clocks while the ladder settles. Then cal
+// After reset release the DAC stays dumped for 82 clocks while the ladder settles. Then cal
 // rises with the DAC at mid-code, the sense load gets 4 clocks to charge, and each bit, MSB
 // first, gets a 2-clock slot, once with the outputs entering the sense load direct and once
 // crossed, with the same 4 clocks after the crossing. The sense load's half-step shift and its
 // own offset flip with the crossing, so the final code in half units, c1 + c2 + 1, cancels both
-// and leaves the residual within half a step either side. done rises on clock 97.
+// and leaves the residual within half a step either side. done rises on clock 113.
 module trim_sar (
   input  logic       clk,
   input  logic       rst_n,
@@ -16,9 +16,9 @@ module trim_sar (
   output logic       done
 );
 
-  // A 4 sigma offset entering at si_int2 or si_int4 needs 66 clocks to come within 10 nA
-  // (model/ladder_design.py --wait).
-  localparam int WaitClocks = 66;
+  // A 4 sigma offset entering at si_int3 needs 82 clocks to come within 10 nA with the ladder's
+  // constants 1 % below design (model/ladder_design.py --wait).
+  localparam int WaitClocks = 82;
   localparam int SettleClocks = 4;
   localparam int SlotClocks = 2;
 

@@ -19,11 +19,48 @@ class LadderTest(unittest.TestCase):
         radius = max(abs(ladder_design.poles(self.k)))
         self.assertLess(radius, 0.99)
 
-    def test_ripple_and_cutoff(self):
-        ripple, f3, spread = ladder_design.measure(self.k)
-        self.assertAlmostEqual(ripple, 0.1, delta=0.002)
-        self.assertAlmostEqual(f3, 280e3, delta=200)
-        self.assertLess(spread, 0.002)
+    def test_edge_and_cutoff(self):
+        # within 0.1 dB peak to peak from DC to about 241 kHz, -3 dB at 280 kHz from the DC gain
+        edge, f3, spread = ladder_design.measure(self.k)
+        self.assertGreater(edge, 240e3)
+        self.assertLess(edge, 243e3)
+        self.assertAlmostEqual(f3, 280e3, delta=50)
+        self.assertLessEqual(spread, 0.1 + 1e-4)
+        self.assertLessEqual(ladder_design.spread(self.k, 241e3), 0.1 + 1e-4)
+        for value, expected in zip(self.k, (0.272, 0.206, 0.173, 0.206, 0.272)):
+            self.assertAlmostEqual(value, expected, delta=0.001)
+
+    def assert_two_valleys_three_peaks(self, k):
+        edge = ladder_design.ripple_edge(k)
+        peaks, valleys = ladder_design.extrema(k, edge)
+        self.assertEqual(len(peaks), 3, f"peaks {peaks}")
+        self.assertEqual(len(valleys), 2, f"valleys {valleys}")
+        levels = [d for _, d in peaks + valleys]
+        self.assertLessEqual(max(levels) - min(levels), 0.1 + 1e-4)
+
+    def test_fitted_response_is_a_chebyshev(self):
+        self.assert_two_valleys_three_peaks(self.k)
+
+    def test_single_valley_constants_fail(self):
+        # the first fit's constants: one valley, 0.43 dB peak to peak from DC to 241 kHz
+        old = [0.293734, 0.232878, 0.143722, 0.232878, 0.293734]
+        with self.assertRaises(AssertionError):
+            self.assert_two_valleys_three_peaks(old)
+        self.assertAlmostEqual(ladder_design.spread(old, 241e3), 0.430, delta=0.005)
+
+    def test_response_against_the_prototype(self):
+        # the refitted response at 320 kHz and 1 MHz (LC prototype -10.7 and -67.8 dB)
+        for frequency, expected in ((320e3, -9.86), (400e3, -22.09), (1e6, -62.98)):
+            db = 20 * math.log10(abs(ladder_design.response(self.k, frequency)[0]))
+            self.assertAlmostEqual(db, expected, delta=0.02)
+
+    def test_ripple_edge_of_a_rise(self):
+        # a gain that leaves the band upward ends the edge where it crosses the ceiling
+        old = [0.293734, 0.232878, 0.143722, 0.232878, 0.293734]
+        edge = ladder_design.ripple_edge(old)
+        self.assertGreater(edge, 150e3)
+        self.assertLess(edge, 221e3)
+        self.assertLessEqual(ladder_design.spread(old, edge), 0.1 + 1e-4)
 
     def test_unity_gain_at_dc(self):
         self.assertAlmostEqual(abs(ladder_design.response(self.k, 1.0)[0]), 1.0, places=6)
@@ -58,9 +95,12 @@ class LadderTest(unittest.TestCase):
             ladder_design.clocks_within(np.array([[1.0]]), np.array([1.0]), 0, 1.0, 1e-3)
 
     def test_wait_for_each_cell(self):
-        # 4 sigma (2.4 uA) within 10 nA: the slowest entries are si_int2 and si_int4
+        # 4 sigma (2.4 uA) within 10 nA: the slowest entry is si_int3
         clocks = ladder_design.wait_clocks(self.k)
-        self.assertEqual(clocks, {1: 60, 2: 66, 3: 62, 4: 66, 5: 51})
+        self.assertEqual(clocks, {1: 78, 2: 77, 3: 82, 4: 77, 5: 69})
+        # constants 2.6 % low need longer
+        slow = ladder_design.wait_clocks([value * 0.974 for value in self.k])
+        self.assertEqual(max(slow.values()), 86)
         # a tenth of the offset settles sooner
         smaller = ladder_design.wait_clocks(self.k, offset=0.24e-6)
         self.assertTrue(all(smaller[cell] < clocks[cell] for cell in clocks))
@@ -71,9 +111,10 @@ class LadderTest(unittest.TestCase):
         with open(os.path.join(ROOT, "rtl", "trim_sar.sv")) as source:
             match = re.search(r"localparam int WaitClocks = (\d+);", source.read())
         self.assertIsNotNone(match)
-        self.assertGreaterEqual(int(match.group(1)), max(ladder_design.wait_clocks(self.k).values()))
+        slow = [value * ladder_design.WAIT_SCALE for value in self.k]
+        self.assertGreaterEqual(int(match.group(1)), max(ladder_design.wait_clocks(slow).values()))
 
-    def tone_window(self, k, correction, start=35):
+    def tone_window(self, k, correction, start=40):
         import numpy as np
         sys.path.insert(0, os.path.join(ROOT, "benches"))
         import measure
@@ -86,7 +127,7 @@ class LadderTest(unittest.TestCase):
         return error_db, measure.thd_dbc(window, 1)
 
     def test_tone_start_leaves_no_transient(self):
-        # The window from clock 35 reads the steady state at the design K and 2 % below it.
+        # The window from clock 40 reads the steady state at the design K, 2 % and 4 % below it.
         import numpy as np
         correction = ladder_design.start_correction(self.k, ladder_design.TONE_STARTS["tone_start_100k"])
         self.assertEqual(correction[0], 0.0)
@@ -121,7 +162,7 @@ class LadderTest(unittest.TestCase):
     def test_unfitted_prototype_misses(self):
         omega_t = 2 * math.pi * 246.8e3 / ladder_design.F_CLOCK
         k = [omega_t / g for g in ladder_design.chebyshev_g(0.1)]
-        ripple, f3, _ = ladder_design.measure(k)
+        _, f3, _ = ladder_design.measure(k)
         self.assertGreater(abs(f3 - 280e3), 2e3)
 
 

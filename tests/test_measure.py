@@ -13,6 +13,7 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import measure  # noqa: E402
+import size_integrators  # noqa: E402
 
 CASES = os.path.join(ROOT, "tests", "cases")
 PERIOD = 200e-9
@@ -153,7 +154,9 @@ class BiasTest(unittest.TestCase):
         self.assertAlmostEqual(measure.bias_error_pct([-13e-6], [26e-6])[0], -50.0, places=6)
 
     def test_from_file_and_worst_cell(self):
-        currents = [26e-6] * 4 + [33e-6] * 4 + [35e-6] * 4 + [22e-6] * 3 + [24.2e-6] + [17e-6] * 4
+        # the design biases come from the sizing table, and one device of si_int4 is 10 % high
+        bias = [size_integrators.BIAS[n] * 1e-6 for n in range(1, 6)]
+        currents = [bias[0]] * 4 + [bias[1]] * 4 + [bias[2]] * 4 + [bias[3]] * 3 + [bias[3] * 1.1] + [bias[4]] * 4
         with tempfile.TemporaryDirectory() as folder:
             indexed_record(currents, os.path.join(folder, "bias.dat"))
             out = io.StringIO()

@@ -19,7 +19,6 @@ module trim_sar_model_tb;
   localparam int RandomCases = 200;
 
   // sequence
-  localparam int WaitClocks = 66;
   localparam int SettleClocks = 4;
   localparam int SlotClocks = 2;
   localparam int DoneClock = 97;
@@ -190,7 +189,7 @@ module trim_sar_model_tb;
     // Decision d is taken on rising edge decision_at[d], from the comparator latched on the
     // falling edge just before it.
     for (int d = 0; d < 12; d++)
-      decision_at[d] = WaitClocks - 1 + (d / 6 + 1) * SettleClocks + (d + 1) * SlotClocks;
+      decision_at[d] = dut.WaitClocks - 1 + (d / 6 + 1) * SettleClocks + (d + 1) * SlotClocks;
     if (decision_at[11] != DoneClock)
       $fatal(1, "trim_sar_model_tb: the last decision falls on clock %0d", decision_at[11]);
 
@@ -212,7 +211,7 @@ module trim_sar_model_tb;
       @(negedge clk);
 
       // reference for rising edge n - 1
-      if (n - 1 == WaitClocks - 1) begin
+      if (n - 1 == dut.WaitClocks - 1) begin
         expected_enable = 1'b1;
         expected_cal = 1'b1;
         trial = 6'b100000;

@@ -8,10 +8,10 @@ module trim_sar_tb;
   localparam int RangeNa = 2520;
 
   // the sequence that the ladder and sense load need
-  localparam int WaitClocks = 66;
   localparam int SettleClocks = 4;
   localparam int SlotClocks = 2;
-  localparam int MaxDoneClock = 100;
+  // the specification's limit on the clocks from reset release to trim_done
+  localparam int MaxDoneClock = 200;
 
   logic       clk = 1'b0;
   logic       rst_n = 1'b1;
@@ -75,21 +75,21 @@ module trim_sar_tb;
     rst_n = 1'b1;
 
     // settling wait, DAC dumped
-    for (int n = 1; n < WaitClocks; n++) begin
+    for (int n = 1; n < dut.WaitClocks; n++) begin
       @(negedge clk);
       expect_outputs(7'd0, 1'b0, 1'b0, 1'b0, 1'b0, $sformatf("wait clock %0d", n));
     end
 
     // Decision d is taken on rising edge decision_at[d] and shows at the next falling edge.
     for (int d = 0; d < 12; d++)
-      decision_at[d] = WaitClocks - 1 + (d / 6 + 1) * SettleClocks + (d + 1) * SlotClocks;
+      decision_at[d] = dut.WaitClocks - 1 + (d / 6 + 1) * SettleClocks + (d + 1) * SlotClocks;
 
     search = 6'b100000;
     trial = 6'b100000;
     first = '0;
     second = 1'b0;
     next = 0;
-    for (int n = WaitClocks; n <= decision_at[11]; n++) begin
+    for (int n = dut.WaitClocks; n <= decision_at[11]; n++) begin
       @(negedge clk);
       if (n - 1 == decision_at[next]) begin
         if (decide({search, 1'b0}, second, offset, sense) != second)

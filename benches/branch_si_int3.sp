@@ -3,6 +3,9 @@ si_int3 output branches, current gain against the stored current
 * Gain is the change of each branch current over the change of device 2 across one input clock.
 
 .include $ROOT/benches/cell_bench.inc
+.include $ROOT/benches/ladder_design.inc
+.include $ROOT/benches/sizing.inc
+.csparam k3=ladder_k3 branch_bias=branch_bias3
 
 * supply, bias and phases
 vsup vdd 0 {vdd}
@@ -10,10 +13,10 @@ vgnd vss 0 0
 xbias vdd vss vbn vbs vbc vbp vbpc vref vbyp bench_bias
 xphases p1 p1b p1e p1eb p2 p2b p2e p2eb pse pseb clocked_phases
 
-* input: 10 uA differential for one clock, steered like a neighbour's branch
+* input: 4 uA differential for one clock, steered like a neighbour's branch
 * It is set and cleared in p2 while bypassed, so only the p1 at 603 ns stores it.
-isigp vdd sp pwl(0 0 550n 0 551n 5u 750n 5u 751n 0)
-isign vdd sn pwl(0 0 550n 0 551n -5u 750n -5u 751n 0)
+isigp vdd sp pwl(0 0 550n 0 551n 2u 750n 2u 751n 0)
+isign vdd sn pwl(0 0 550n 0 551n -2u 750n -2u 751n 0)
 xstp sp p2b xp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58
 xbyp sp p1b vbyp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58
 xstn sn p2b xn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58
@@ -40,7 +43,18 @@ rg1n xint.g1_n xint.y_n 1e9
 .control
 set num_threads=1
 save i(vo2p) i(vo2n) i(vo4p) i(vo4n) v(cm) @m.xint.xstore2_p.msky130_fd_pr__pfet_01v8[id] @m.xint.xstore2_n.msky130_fd_pr__pfet_01v8[id]
+save @m.xint.xcopy1_p.msky130_fd_pr__pfet_01v8[id] @m.xint.xbsink1_p.msky130_fd_pr__nfet_01v8[id] @m.xint.xcopy0_p.msky130_fd_pr__pfet_01v8[id] v(xint.bc1_p) v(xint.bo1_p) v(xp) v(xint.g2_p) v(xint.bo0_p) @m.xint.xsink_p.msky130_fd_pr__nfet_01v8[id]
 tran 0.2n 800n
+meas tran dcopy1 find @m.xint.xcopy1_p.msky130_fd_pr__pfet_01v8[id] at=595n
+meas tran dcopy0 find @m.xint.xcopy0_p.msky130_fd_pr__pfet_01v8[id] at=595n
+meas tran dbsink1 find @m.xint.xbsink1_p.msky130_fd_pr__nfet_01v8[id] at=595n
+meas tran dsink find @m.xint.xsink_p.msky130_fd_pr__nfet_01v8[id] at=595n
+meas tran dvbc1 find v(xint.bc1_p) at=595n
+meas tran dvbo1 find v(xint.bo1_p) at=595n
+meas tran dvbo0 find v(xint.bo0_p) at=595n
+meas tran dvxp find v(xp) at=595n
+meas tran dvg2 find v(xint.g2_p) at=595n
+meas tran dcopy1b find @m.xint.xcopy1_p.msky130_fd_pr__pfet_01v8[id] at=795n
 
 * device 2 and the branches, just before p2e opens at 595.5 ns and 795.5 ns
 * That is when si_int2 and si_int4 take the branch currents.
@@ -64,7 +78,6 @@ meas tran cm_a find v(cm) at=595n
 meas tran cm_b find v(cm) at=795n
 
 * each branch's gain over K3, as an error in percent
-let k3 = 0.1437
 let e2p = ((o2p_b - o2p_a) / (i2p_b - i2p_a) / k3 - 1) * 100
 let e2n = ((o2n_b - o2n_a) / (i2n_b - i2n_a) / k3 - 1) * 100
 let e4p = ((o4p_b - o4p_a) / (i2p_b - i2p_a) / k3 - 1) * 100
@@ -74,6 +87,16 @@ echo "branch_error_pct = $&e2p"
 echo "branch_error_pct = $&e2n"
 echo "branch_error_pct = $&e4p"
 echo "branch_error_pct = $&e4n"
+
+* each branch's current before the pulse, its copy less its bias sink, over the design bias
+let s2p = o2p_a / branch_bias * 100
+let s2n = o2n_a / branch_bias * 100
+let s4p = o4p_a / branch_bias * 100
+let s4n = o4n_a / branch_bias * 100
+echo "sink_error_pct = $&s2p"
+echo "sink_error_pct = $&s2n"
+echo "sink_error_pct = $&s4p"
+echo "sink_error_pct = $&s4n"
 * analysis time for the log
 rusage time
 .endc
