@@ -1,14 +1,14 @@
-* si_int2: folded-cascode copier integrator with shared cascode, K2 = 0.2329
+* si_int2: folded-cascode copier integrator with shared cascode, K2 = 0.2058
 .include sc_cmfb.spice
 
 .subckt si_int2 vdd vss xp xn o1p o1n o3p o3n vbn vbs vbc vbp vbpc vref vbyp
 + pa pab pae paeb pb pbb pbe pbeb pse pseb cmfb_out cmfb_in
 
 * storage pair, side p
-xstore1_p xp g1_p vdd vdd sky130_fd_pr__pfet_01v8 w=132 l=2 ad=38.28 as=38.28 pd=132.58 ps=132.58 $ 33 uA at 0.5 uA/sq, core scaled by 1/K2
-xstore2_p xp g2_p vdd vdd sky130_fd_pr__pfet_01v8 w=132 l=2 ad=38.28 as=38.28 pd=132.58 ps=132.58 $ same, the two share the fold node
-xcstore1_p g1_p vdd sky130_fd_pr__cap_mim_m3_1 w=17.9 l=17.9 $ MST with two incoming branches on X, 2.34 pF with gate and Y
-xcstore2_p g2_p vdd sky130_fd_pr__cap_mim_m3_1 w=7.1 l=7.1 $ MST on p1, the branch gates add the rest of 2.21 pF
+xstore1_p xp g1_p vdd vdd sky130_fd_pr__pfet_01v8 w=144 l=2 ad=41.76 as=41.76 pd=144.58 ps=144.58 $ 36 uA at 0.5 uA/sq, core scaled by 1/K2
+xstore2_p xp g2_p vdd vdd sky130_fd_pr__pfet_01v8 w=144 l=2 ad=41.76 as=41.76 pd=144.58 ps=144.58 $ same, the two share the fold node
+xcstore1_p g1_p vdd sky130_fd_pr__cap_mim_m3_1 w=19 l=19 $ MST with two incoming branches on X, 2.55 pF with gate and Y
+xcstore2_p g2_p vdd sky130_fd_pr__cap_mim_m3_1 w=7.1 l=7.1 $ 0.1 pF floor, gate, Y and branch gates already pass the 2.41 pF of MST on p1
 
 * cascode and Y source, side p
 xcasc_p y_p vbc xp vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=16.58 ps=16.58 $ 8 uA, gm_C for the MST pair
@@ -23,28 +23,28 @@ xdum2n_p g2_p pbeb g2_p vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.61 as=0.61
 xdum2p_p g2_p pbe g2_p vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.61 as=0.61 pd=2.68 ps=2.68
 
 * fold-node sink, side p
-xsink_p xp cmfb_in vss vss sky130_fd_pr__nfet_01v8 w=18.5 l=0.5 ad=5.36 as=5.36 pd=19.08 ps=19.08 $ all 74 uA under CMFB, 4 uA/um at L=0.5, short for little gate C
+xsink_p xp cmfb_in vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=20.58 ps=20.58 $ all 80 uA under CMFB, 4 uA/um at L=0.5, short for little gate C
 cwire_xp xp vss 20f $ wire-load estimate
 cwire_y_p y_p vss 10f $ wire-load estimate
 
 * branch to si_int1, side p
-xcopy0_p bc0_p g2_p vdd vdd sky130_fd_pr__pfet_01v8 w=30.74 l=2 ad=8.915 as=8.915 pd=31.32 ps=31.32 $ K2 of the storage width, 61 um2 for offset
-xcopyc0_p bo0_p vbpc bc0_p vdd sky130_fd_pr__pfet_01v8 w=30.74 l=0.5 ad=8.915 as=8.915 pd=31.32 ps=31.32 $ cascode, leaves about 0.2 V across the copy
-xbsink0_p bo0_p vbn vss vss sky130_fd_pr__nfet_01v8 w=15.37 l=4 ad=4.457 as=4.457 pd=15.95 ps=15.95 $ the copy's 7.69 uA bias, steered with it
+xcopy0_p bc0_p g2_p vdd vdd sky130_fd_pr__pfet_01v8 w=30.37 l=2 ad=8.807 as=8.807 pd=30.95 ps=30.95 $ K2 of the storage width, 2.5 % up for the copy's low Vds, 61 um2 for offset
+xcopyc0_p bo0_p vbpc bc0_p vdd sky130_fd_pr__pfet_01v8 w=30.37 l=0.5 ad=8.807 as=8.807 pd=30.95 ps=30.95 $ cascode, leaves about 0.2 V across the copy
+xbsink0_p bo0_p vbn vss vss sky130_fd_pr__nfet_01v8 w=15.08 l=4 ad=4.373 as=4.373 pd=15.66 ps=15.66 $ the copy's 7.41 uA bias, 1.8 % up to match the trimmed copy, steered with it
 xsteer0_p bo0_p pab o1p vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58 $ in on p1 and the gaps
 xbypass0_p bo0_p pbb vbyp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58
 
 * branch to si_int3, side p
-xcopy1_p bc1_p g2_p vdd vdd sky130_fd_pr__pfet_01v8 w=30.74 l=2 ad=8.915 as=8.915 pd=31.32 ps=31.32 $ K2 again, forward
-xcopyc1_p bo1_p vbpc bc1_p vdd sky130_fd_pr__pfet_01v8 w=30.74 l=0.5 ad=8.915 as=8.915 pd=31.32 ps=31.32
-xbsink1_p bo1_p vbn vss vss sky130_fd_pr__nfet_01v8 w=15.37 l=4 ad=4.457 as=4.457 pd=15.95 ps=15.95
+xcopy1_p bc1_p g2_p vdd vdd sky130_fd_pr__pfet_01v8 w=30.37 l=2 ad=8.807 as=8.807 pd=30.95 ps=30.95 $ K2 again, forward
+xcopyc1_p bo1_p vbpc bc1_p vdd sky130_fd_pr__pfet_01v8 w=30.37 l=0.5 ad=8.807 as=8.807 pd=30.95 ps=30.95
+xbsink1_p bo1_p vbn vss vss sky130_fd_pr__nfet_01v8 w=15.08 l=4 ad=4.373 as=4.373 pd=15.66 ps=15.66
 xsteer1_p bo1_p pab o3p vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58
 xbypass1_p bo1_p pbb vbyp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58
 
 * storage pair, side n
-xstore1_n xn g1_n vdd vdd sky130_fd_pr__pfet_01v8 w=132 l=2 ad=38.28 as=38.28 pd=132.58 ps=132.58
-xstore2_n xn g2_n vdd vdd sky130_fd_pr__pfet_01v8 w=132 l=2 ad=38.28 as=38.28 pd=132.58 ps=132.58
-xcstore1_n g1_n vdd sky130_fd_pr__cap_mim_m3_1 w=17.9 l=17.9
+xstore1_n xn g1_n vdd vdd sky130_fd_pr__pfet_01v8 w=144 l=2 ad=41.76 as=41.76 pd=144.58 ps=144.58
+xstore2_n xn g2_n vdd vdd sky130_fd_pr__pfet_01v8 w=144 l=2 ad=41.76 as=41.76 pd=144.58 ps=144.58
+xcstore1_n g1_n vdd sky130_fd_pr__cap_mim_m3_1 w=19 l=19
 xcstore2_n g2_n vdd sky130_fd_pr__cap_mim_m3_1 w=7.1 l=7.1
 
 * cascode and Y source, side n
@@ -60,21 +60,21 @@ xdum2n_n g2_n pbeb g2_n vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.61 as=0.61
 xdum2p_n g2_n pbe g2_n vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.61 as=0.61 pd=2.68 ps=2.68
 
 * fold-node sink, side n
-xsink_n xn cmfb_in vss vss sky130_fd_pr__nfet_01v8 w=18.5 l=0.5 ad=5.36 as=5.36 pd=19.08 ps=19.08
+xsink_n xn cmfb_in vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=20.58 ps=20.58
 cwire_xn xn vss 20f $ wire-load estimate
 cwire_y_n y_n vss 10f $ wire-load estimate
 
 * branch to si_int1, side n
-xcopy0_n bc0_n g2_n vdd vdd sky130_fd_pr__pfet_01v8 w=30.74 l=2 ad=8.915 as=8.915 pd=31.32 ps=31.32
-xcopyc0_n bo0_n vbpc bc0_n vdd sky130_fd_pr__pfet_01v8 w=30.74 l=0.5 ad=8.915 as=8.915 pd=31.32 ps=31.32
-xbsink0_n bo0_n vbn vss vss sky130_fd_pr__nfet_01v8 w=15.37 l=4 ad=4.457 as=4.457 pd=15.95 ps=15.95
+xcopy0_n bc0_n g2_n vdd vdd sky130_fd_pr__pfet_01v8 w=30.37 l=2 ad=8.807 as=8.807 pd=30.95 ps=30.95
+xcopyc0_n bo0_n vbpc bc0_n vdd sky130_fd_pr__pfet_01v8 w=30.37 l=0.5 ad=8.807 as=8.807 pd=30.95 ps=30.95
+xbsink0_n bo0_n vbn vss vss sky130_fd_pr__nfet_01v8 w=15.08 l=4 ad=4.373 as=4.373 pd=15.66 ps=15.66
 xsteer0_n bo0_n pab o1n vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58
 xbypass0_n bo0_n pbb vbyp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58
 
 * branch to si_int3, side n
-xcopy1_n bc1_n g2_n vdd vdd sky130_fd_pr__pfet_01v8 w=30.74 l=2 ad=8.915 as=8.915 pd=31.32 ps=31.32
-xcopyc1_n bo1_n vbpc bc1_n vdd sky130_fd_pr__pfet_01v8 w=30.74 l=0.5 ad=8.915 as=8.915 pd=31.32 ps=31.32
-xbsink1_n bo1_n vbn vss vss sky130_fd_pr__nfet_01v8 w=15.37 l=4 ad=4.457 as=4.457 pd=15.95 ps=15.95
+xcopy1_n bc1_n g2_n vdd vdd sky130_fd_pr__pfet_01v8 w=30.37 l=2 ad=8.807 as=8.807 pd=30.95 ps=30.95
+xcopyc1_n bo1_n vbpc bc1_n vdd sky130_fd_pr__pfet_01v8 w=30.37 l=0.5 ad=8.807 as=8.807 pd=30.95 ps=30.95
+xbsink1_n bo1_n vbn vss vss sky130_fd_pr__nfet_01v8 w=15.08 l=4 ad=4.373 as=4.373 pd=15.66 ps=15.66
 xsteer1_n bo1_n pab o3n vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58
 xbypass1_n bo1_n pbb vbyp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58
 

@@ -1,14 +1,14 @@
-* si_int4: folded-cascode copier integrator with shared cascode, K4 = 0.2329
+* si_int4: folded-cascode copier integrator with shared cascode, K4 = 0.2058
 .include sc_cmfb.spice
 
 .subckt si_int4 vdd vss xp xn o3p o3n o5p o5n vbn vbs vbc vbp vbpc vref vbyp
 + pa pab pae paeb pb pbb pbe pbeb pse pseb cmfb_out cmfb_in
 
 * storage pair, side p
-xstore1_p xp g1_p vdd vdd sky130_fd_pr__pfet_01v8 w=88 l=2 ad=25.52 as=25.52 pd=88.58 ps=88.58 $ 22 uA at 0.5 uA/sq, core scaled by 1/K4
-xstore2_p xp g2_p vdd vdd sky130_fd_pr__pfet_01v8 w=88 l=2 ad=25.52 as=25.52 pd=88.58 ps=88.58 $ same, the two share the fold node
-xcstore1_p g1_p vdd sky130_fd_pr__cap_mim_m3_1 w=12.7 l=12.7 $ MST with two incoming branches on X, 1.56 pF with gate and Y
-xcstore2_p g2_p vdd sky130_fd_pr__cap_mim_m3_1 w=7.1 l=7.1 $ MST on p1, the branch gates add the rest of 1.47 pF
+xstore1_p xp g1_p vdd vdd sky130_fd_pr__pfet_01v8 w=108 l=2 ad=31.32 as=31.32 pd=108.58 ps=108.58 $ 27 uA at 0.5 uA/sq, core scaled by 1/K4
+xstore2_p xp g2_p vdd vdd sky130_fd_pr__pfet_01v8 w=108 l=2 ad=31.32 as=31.32 pd=108.58 ps=108.58 $ same, the two share the fold node
+xcstore1_p g1_p vdd sky130_fd_pr__cap_mim_m3_1 w=15.3 l=15.3 $ MST with two incoming branches on X, 1.91 pF with gate and Y
+xcstore2_p g2_p vdd sky130_fd_pr__cap_mim_m3_1 w=7.1 l=7.1 $ 0.1 pF floor, gate, Y and branch gates already pass the 1.81 pF of MST on p1
 
 * cascode and Y source, side p
 xcasc_p y_p vbc xp vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=16.58 ps=16.58 $ 8 uA, gm_C for the MST pair
@@ -23,28 +23,28 @@ xdum2n_p g2_p pbeb g2_p vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.61 as=0.61
 xdum2p_p g2_p pbe g2_p vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.61 as=0.61 pd=2.68 ps=2.68
 
 * fold-node sink, side p
-xsink_p xp cmfb_in vss vss sky130_fd_pr__nfet_01v8 w=13 l=0.5 ad=3.77 as=3.77 pd=13.58 ps=13.58 $ all 52 uA under CMFB, 4 uA/um at L=0.5, short for little gate C
+xsink_p xp cmfb_in vss vss sky130_fd_pr__nfet_01v8 w=15.5 l=0.5 ad=4.495 as=4.495 pd=16.08 ps=16.08 $ all 62 uA under CMFB, 4 uA/um at L=0.5, short for little gate C
 cwire_xp xp vss 20f $ wire-load estimate
 cwire_y_p y_p vss 10f $ wire-load estimate
 
 * branch to si_int3, side p
-xcopy0_p bc0_p g2_p vdd vdd sky130_fd_pr__pfet_01v8 w=20.5 l=2 ad=5.945 as=5.945 pd=21.08 ps=21.08 $ K4 of the storage width, 41 um2 for offset
-xcopyc0_p bo0_p vbpc bc0_p vdd sky130_fd_pr__pfet_01v8 w=20.5 l=0.5 ad=5.945 as=5.945 pd=21.08 ps=21.08 $ cascode, leaves about 0.2 V across the copy
-xbsink0_p bo0_p vbn vss vss sky130_fd_pr__nfet_01v8 w=10.25 l=4 ad=2.972 as=2.972 pd=10.83 ps=10.83 $ the copy's 5.12 uA bias, steered with it
+xcopy0_p bc0_p g2_p vdd vdd sky130_fd_pr__pfet_01v8 w=22.67 l=2 ad=6.574 as=6.574 pd=23.25 ps=23.25 $ K4 of the storage width, 2 % up for the copy's low Vds, 45 um2 for offset
+xcopyc0_p bo0_p vbpc bc0_p vdd sky130_fd_pr__pfet_01v8 w=22.67 l=0.5 ad=6.574 as=6.574 pd=23.25 ps=23.25 $ cascode, leaves about 0.2 V across the copy
+xbsink0_p bo0_p vbn vss vss sky130_fd_pr__nfet_01v8 w=11.37 l=4 ad=3.297 as=3.297 pd=11.95 ps=11.95 $ the copy's 5.56 uA bias, 2.3 % up to match the trimmed copy, steered with it
 xsteer0_p bo0_p pab o3p vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58 $ in on p1 and the gaps
 xbypass0_p bo0_p pbb vbyp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58
 
 * branch to si_int5, side p
-xcopy1_p bc1_p g2_p vdd vdd sky130_fd_pr__pfet_01v8 w=20.5 l=2 ad=5.945 as=5.945 pd=21.08 ps=21.08 $ K4 again, forward
-xcopyc1_p bo1_p vbpc bc1_p vdd sky130_fd_pr__pfet_01v8 w=20.5 l=0.5 ad=5.945 as=5.945 pd=21.08 ps=21.08
-xbsink1_p bo1_p vbn vss vss sky130_fd_pr__nfet_01v8 w=10.25 l=4 ad=2.972 as=2.972 pd=10.83 ps=10.83
+xcopy1_p bc1_p g2_p vdd vdd sky130_fd_pr__pfet_01v8 w=22.67 l=2 ad=6.574 as=6.574 pd=23.25 ps=23.25 $ K4 again, forward
+xcopyc1_p bo1_p vbpc bc1_p vdd sky130_fd_pr__pfet_01v8 w=22.67 l=0.5 ad=6.574 as=6.574 pd=23.25 ps=23.25
+xbsink1_p bo1_p vbn vss vss sky130_fd_pr__nfet_01v8 w=11.37 l=4 ad=3.297 as=3.297 pd=11.95 ps=11.95
 xsteer1_p bo1_p pab o5p vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58
 xbypass1_p bo1_p pbb vbyp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58
 
 * storage pair, side n
-xstore1_n xn g1_n vdd vdd sky130_fd_pr__pfet_01v8 w=88 l=2 ad=25.52 as=25.52 pd=88.58 ps=88.58
-xstore2_n xn g2_n vdd vdd sky130_fd_pr__pfet_01v8 w=88 l=2 ad=25.52 as=25.52 pd=88.58 ps=88.58
-xcstore1_n g1_n vdd sky130_fd_pr__cap_mim_m3_1 w=12.7 l=12.7
+xstore1_n xn g1_n vdd vdd sky130_fd_pr__pfet_01v8 w=108 l=2 ad=31.32 as=31.32 pd=108.58 ps=108.58
+xstore2_n xn g2_n vdd vdd sky130_fd_pr__pfet_01v8 w=108 l=2 ad=31.32 as=31.32 pd=108.58 ps=108.58
+xcstore1_n g1_n vdd sky130_fd_pr__cap_mim_m3_1 w=15.3 l=15.3
 xcstore2_n g2_n vdd sky130_fd_pr__cap_mim_m3_1 w=7.1 l=7.1
 
 * cascode and Y source, side n
@@ -60,21 +60,21 @@ xdum2n_n g2_n pbeb g2_n vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.61 as=0.61
 xdum2p_n g2_n pbe g2_n vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.61 as=0.61 pd=2.68 ps=2.68
 
 * fold-node sink, side n
-xsink_n xn cmfb_in vss vss sky130_fd_pr__nfet_01v8 w=13 l=0.5 ad=3.77 as=3.77 pd=13.58 ps=13.58
+xsink_n xn cmfb_in vss vss sky130_fd_pr__nfet_01v8 w=15.5 l=0.5 ad=4.495 as=4.495 pd=16.08 ps=16.08
 cwire_xn xn vss 20f $ wire-load estimate
 cwire_y_n y_n vss 10f $ wire-load estimate
 
 * branch to si_int3, side n
-xcopy0_n bc0_n g2_n vdd vdd sky130_fd_pr__pfet_01v8 w=20.5 l=2 ad=5.945 as=5.945 pd=21.08 ps=21.08
-xcopyc0_n bo0_n vbpc bc0_n vdd sky130_fd_pr__pfet_01v8 w=20.5 l=0.5 ad=5.945 as=5.945 pd=21.08 ps=21.08
-xbsink0_n bo0_n vbn vss vss sky130_fd_pr__nfet_01v8 w=10.25 l=4 ad=2.972 as=2.972 pd=10.83 ps=10.83
+xcopy0_n bc0_n g2_n vdd vdd sky130_fd_pr__pfet_01v8 w=22.67 l=2 ad=6.574 as=6.574 pd=23.25 ps=23.25
+xcopyc0_n bo0_n vbpc bc0_n vdd sky130_fd_pr__pfet_01v8 w=22.67 l=0.5 ad=6.574 as=6.574 pd=23.25 ps=23.25
+xbsink0_n bo0_n vbn vss vss sky130_fd_pr__nfet_01v8 w=11.37 l=4 ad=3.297 as=3.297 pd=11.95 ps=11.95
 xsteer0_n bo0_n pab o3n vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58
 xbypass0_n bo0_n pbb vbyp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58
 
 * branch to si_int5, side n
-xcopy1_n bc1_n g2_n vdd vdd sky130_fd_pr__pfet_01v8 w=20.5 l=2 ad=5.945 as=5.945 pd=21.08 ps=21.08
-xcopyc1_n bo1_n vbpc bc1_n vdd sky130_fd_pr__pfet_01v8 w=20.5 l=0.5 ad=5.945 as=5.945 pd=21.08 ps=21.08
-xbsink1_n bo1_n vbn vss vss sky130_fd_pr__nfet_01v8 w=10.25 l=4 ad=2.972 as=2.972 pd=10.83 ps=10.83
+xcopy1_n bc1_n g2_n vdd vdd sky130_fd_pr__pfet_01v8 w=22.67 l=2 ad=6.574 as=6.574 pd=23.25 ps=23.25
+xcopyc1_n bo1_n vbpc bc1_n vdd sky130_fd_pr__pfet_01v8 w=22.67 l=0.5 ad=6.574 as=6.574 pd=23.25 ps=23.25
+xbsink1_n bo1_n vbn vss vss sky130_fd_pr__nfet_01v8 w=11.37 l=4 ad=3.297 as=3.297 pd=11.95 ps=11.95
 xsteer1_n bo1_n pab o5n vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58
 xbypass1_n bo1_n pbb vbyp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58
 
