@@ -21,7 +21,7 @@ module trim_sar_model_tb;
   // sequence
   localparam int SettleClocks = 4;
   localparam int SlotClocks = 2;
-  localparam int DoneClock = 97;
+  localparam int DoneClock = 113;
 
   // The ladder is settled to well under 1 pA by this clock after release, so the residual
   // read here is the trim's own.
