@@ -43,18 +43,7 @@ rg1n xint.g1_n xint.y_n 1e9
 .control
 set num_threads=1
 save i(vo2p) i(vo2n) i(vo4p) i(vo4n) v(cm) @m.xint.xstore2_p.msky130_fd_pr__pfet_01v8[id] @m.xint.xstore2_n.msky130_fd_pr__pfet_01v8[id]
-save @m.xint.xcopy1_p.msky130_fd_pr__pfet_01v8[id] @m.xint.xbsink1_p.msky130_fd_pr__nfet_01v8[id] @m.xint.xcopy0_p.msky130_fd_pr__pfet_01v8[id] v(xint.bc1_p) v(xint.bo1_p) v(xp) v(xint.g2_p) v(xint.bo0_p) @m.xint.xsink_p.msky130_fd_pr__nfet_01v8[id]
 tran 0.2n 800n
-meas tran dcopy1 find @m.xint.xcopy1_p.msky130_fd_pr__pfet_01v8[id] at=595n
-meas tran dcopy0 find @m.xint.xcopy0_p.msky130_fd_pr__pfet_01v8[id] at=595n
-meas tran dbsink1 find @m.xint.xbsink1_p.msky130_fd_pr__nfet_01v8[id] at=595n
-meas tran dsink find @m.xint.xsink_p.msky130_fd_pr__nfet_01v8[id] at=595n
-meas tran dvbc1 find v(xint.bc1_p) at=595n
-meas tran dvbo1 find v(xint.bo1_p) at=595n
-meas tran dvbo0 find v(xint.bo0_p) at=595n
-meas tran dvxp find v(xp) at=595n
-meas tran dvg2 find v(xint.g2_p) at=595n
-meas tran dcopy1b find @m.xint.xcopy1_p.msky130_fd_pr__pfet_01v8[id] at=795n
 
 * device 2 and the branches, just before p2e opens at 595.5 ns and 795.5 ns
 * That is when si_int2 and si_int4 take the branch currents.
