@@ -14,7 +14,9 @@ vgnd vss 0 0
 
 * DC levels for nodes that only capacitors hold
 * The 1 Gohm ties act only below a few hundred Hz. They put each common-mode node at the sink
-* reference and device 1's gate on Y at the operating point, as in the branch bench.
+* reference and the storage gate whose switch is open at the operating point on Y, as in the
+* branch benches. clock_gen starts in p2, so that is device 1 in the odd cells and device 2 in
+* the even ones.
 
 * bias, as in the cell benches
 iref vdd iref 10u
@@ -66,8 +68,8 @@ vd23n d23n 0 0.25
 xint2 vdd vss x2p x2n d21p d21n d23p d23n vbn vbs vbc vbp vbpc vref vbyp
 + p2 p2b p2e p2eb p1 p1b p1e p1eb pse pseb cm2 cm2 si_int2
 rcm2 cm2 vbs 1e9
-rg2p xint2.g1_p xint2.y_p 1e9
-rg2n xint2.g1_n xint2.y_n 1e9
+rg2p xint2.g2_p xint2.y_p 1e9
+rg2n xint2.g2_n xint2.y_n 1e9
 
 * si_int3, input on p1
 xin3 vdd x3p x3n p2b p1b vbyp vss injector amp={amp_scale*large3 + (1 - amp_scale)*small}
@@ -92,8 +94,8 @@ vd45n d45n 0 0.25
 xint4 vdd vss x4p x4n d43p d43n d45p d45n vbn vbs vbc vbp vbpc vref vbyp
 + p2 p2b p2e p2eb p1 p1b p1e p1eb pse pseb cm4 cm4 si_int4
 rcm4 cm4 vbs 1e9
-rg4p xint4.g1_p xint4.y_p 1e9
-rg4n xint4.g1_n xint4.y_n 1e9
+rg4p xint4.g2_p xint4.y_p 1e9
+rg4n xint4.g2_n xint4.y_n 1e9
 
 * si_int5, input on p1, output pair on the next stage's diode level
 xin5 vdd x5p x5n p2b p1b vbyp vss injector amp={amp_scale*large5 + (1 - amp_scale)*small}

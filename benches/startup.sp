@@ -16,17 +16,19 @@ irep vbench inn 10u
 
 * si_int1's storage currents through replicas
 * Extraction renames the drawn cell's devices and keeps its nets, so each storage device
-* is copied here with its own gate and drain voltages and read through an ammeter.
+* is copied here with its own gate and drain voltages and read through an ammeter. The
+* replicas have the drawn eight fingers, because the models' current per um rises as
+* fingers narrow.
 erg1p rg1p 0 xdut.xint1.g1_p 0 1
 erg1n rg1n 0 xdut.xint1.g1_n 0 1
 erg2p rg2p 0 xdut.xint1.g2_p 0 1
 erg2n rg2n 0 xdut.xint1.g2_n 0 1
 erxp rxp 0 xdut.x1p 0 1
 erxn rxn 0 xdut.x1n 0 1
-xrep1p rd1p rg1p vdd vdd sky130_fd_pr__pfet_01v8 w={store_w1} l=2 ad={0.29 * store_w1} as={0.29 * store_w1} pd={store_w1 + 0.58} ps={store_w1 + 0.58}
-xrep1n rd1n rg1n vdd vdd sky130_fd_pr__pfet_01v8 w={store_w1} l=2 ad={0.29 * store_w1} as={0.29 * store_w1} pd={store_w1 + 0.58} ps={store_w1 + 0.58}
-xrep2p rd2p rg2p vdd vdd sky130_fd_pr__pfet_01v8 w={store_w1} l=2 ad={0.29 * store_w1} as={0.29 * store_w1} pd={store_w1 + 0.58} ps={store_w1 + 0.58}
-xrep2n rd2n rg2n vdd vdd sky130_fd_pr__pfet_01v8 w={store_w1} l=2 ad={0.29 * store_w1} as={0.29 * store_w1} pd={store_w1 + 0.58} ps={store_w1 + 0.58}
+xrep1p rd1p rg1p vdd vdd sky130_fd_pr__pfet_01v8 w={store_w1} l=2 nf=8 ad={0.29 * store_w1} as={0.29 * store_w1} pd={store_w1 + 0.58} ps={store_w1 + 0.58}
+xrep1n rd1n rg1n vdd vdd sky130_fd_pr__pfet_01v8 w={store_w1} l=2 nf=8 ad={0.29 * store_w1} as={0.29 * store_w1} pd={store_w1 + 0.58} ps={store_w1 + 0.58}
+xrep2p rd2p rg2p vdd vdd sky130_fd_pr__pfet_01v8 w={store_w1} l=2 nf=8 ad={0.29 * store_w1} as={0.29 * store_w1} pd={store_w1 + 0.58} ps={store_w1 + 0.58}
+xrep2n rd2n rg2n vdd vdd sky130_fd_pr__pfet_01v8 w={store_w1} l=2 nf=8 ad={0.29 * store_w1} as={0.29 * store_w1} pd={store_w1 + 0.58} ps={store_w1 + 0.58}
 vrep1p rd1p rxp 0
 vrep1n rd1n rxn 0
 vrep2p rd2p rxp 0

@@ -418,3 +418,66 @@ the plan's +-40 nA residual. The sign-off's logic bench runs on the
 design's parameters, where every case passes. No fix is in yet: the wait
 is to be taken from the ladder design at constants 1 % low, which the
 refitted ladder sets, and the row stays open as ``trim-wait-model``.
+
+A single-valley fit
+-------------------
+
+The fit above counted only the passband's interior valleys. With equal
+peaks as its third target it converged to K = 0.2937, 0.2329, 0.1437 with a
+single valley, so the response stayed within 0.1 dB only up to 221 kHz and
+was 0.40 dB down at 240 kHz, 0.43 dB peak to peak from DC to 241 kHz. The
+transistors followed it (0.51 dB down at 240 kHz at tt in a whole-circuit
+run kept outside the project). A z^-1 termination's conductance falls as
+cos(pi f / fclk), so no constants give an exact equiripple response and
+ripple is the wrong target. ``model/ladder_design.py`` now scales every
+trial to a -3 dB point of 280 kHz from the DC gain and pushes out the edge
+up to which the gain stays within 0.1 dB peak to peak. A coarse grid of
+K2 / K1 and K3 / K1 finds the region (a pattern search started from the
+prototype stopped at a 94 kHz edge with one valley), and a pattern search
+ends at K = 0.2714, 0.2058, 0.1725 with the edge at 241.2 kHz, two valleys
+and three peaks (``tests/test_ladder_design.py``, where the single-valley
+constants fail the same test).
+
+Branch gains after the refit
+----------------------------
+
+Each cell was rescaled to its new constant with the copies at exactly K
+of the storage width, and every branch bench read the branches 1.4 to
+3.9 % low (``signoff sim`` of each branch bench at tt, ss and ff, run
+folders under build/helpers/ of the working tree before 4c4818d and
+b8ec222). The copy has only about 0.24 V across it against about 1.5 V on
+the storage device, so channel-length modulation makes its incremental gain
+low, by about 2 % at tt and 0.6 % more at ss. Device 2 and the common-mode
+node sat at their design values in every cell, so the shortfall was the copy
+ratio alone.
+
+============  ==========================  ===========================  ===================
+Cell          Widths scaled (tt/ss/ff %)  Trimmed widths               Trimmed (tt/ss/ff %)
+============  ==========================  ===========================  ===================
+si_int2       -2.3 / -3.0 / -2.0          copies 30.37, sinks 15.08    +0.2 / -0.6 / +0.5
+si_int3       -2.0 / -2.7 / -1.7          copies 25.72, sinks 12.86    +0.2 / -0.6 / +0.5
+si_int4       -1.9 / -2.5 / -1.6          copies 22.67, sinks 11.37    +0.3 / -0.6 / +0.5
+si_int5 fwd   -1.9 / -2.6 / -1.6          copies 20.36, sinks 10.19    +0.3 / -0.7 / +0.6
+si_int5 out   -3.2 / -3.9 / -2.9          copies 41.29                 +0.4 / -0.7 / +0.6
+============  ==========================  ===========================  ===================
+
+The worst of the p and n sides is given. Each copy was widened with its
+cascode, so the cascode keeps its density and the copy its drop, and each
+bias sink by the copy's extra current at zero signal.
+
+si_int5's termination needed four attempts. It is read from the decay of
+the stored difference, which also holds the cell's own growth a clock.
+
+1. Widths scaled: -4.4, -6.2 and -1.0 % at tt, ss and ff.
+2. Copy 20.70, sink 10.36: -0.9, -2.7 and +2.5 %. A Y source at L = 4
+   instead of 2 moved it by under 0.5 %, so Y's output conductance is not
+   the cause.
+3. Cascode doubled to 41.4: -0.2, -1.8 and +3.0 %. Copy 20.57 with that
+   cascode centred it (-0.8, -2.4 and +2.4 %), but the 4.8 % spread
+   remained.
+4. The spread was the bench, not the cell. On cell_bench's ideal phases the
+   storage switches' hold steps make a lone cell grow 1.4 % a clock at ss,
+   1.0 % at tt and -0.1 % at ff, which the decay reads as termination. On
+   clock_gen's phases, with which the dummies were set, the same widths read
+   +1.6, +0.9 and +1.9 %, and copy 20.28 with cascode 40.56 and sink 10.14
+   gives +0.2, -0.5 and +0.5 %.

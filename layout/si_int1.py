@@ -114,11 +114,19 @@ def centroid(first, second, order, dummy):
     return model, l, snap(w / fingers), strips, gates, [first, second]
 
 
+def mirror(name, units):
+    """One device in units of two fingers around a shared drain, a dummy at each end."""
+    model, (drain, gate, source, _), w, l = DEVICES[name]
+    strips = [source, source] + [drain, source] * units + [source]
+    gates = [None] + [gate] * (2 * units) + [None]
+    return model, l, snap(w / (2 * units)), strips, gates, [name]
+
+
 # drawing
 
 def contact_column(drawing, x, y1, y2):
-    """licon, li, mcon and metal1 up a strip from y1 to y2."""
-    count = max(1, int((y2 - y1 - 0.17) / 0.34) + 1)
+    """licon, li, mcon and metal1 up a strip from y1 to y2, the diffusion 0.04 past the end contacts."""
+    count = max(1, int((y2 - y1 - 0.25) / 0.34) + 1)
     start = snap((y1 + y2) / 2 - (count - 1) * 0.17)
     for n in range(count):
         drawing.square("licon", x, start + n * 0.34, 0.17)
@@ -252,19 +260,24 @@ def small(model, cmfb):
     return [simple(name) for name in names]
 
 
+# Fingers are at most 13.5 um, so every diffusion is within the latch-up distance of its tap strip.
+# Beyond that only the storage pairs are split for matching, and every other device takes the
+# fewest fingers it can, because each extracted finger costs whole-circuit time. Each copy is
+# trimmed to a width of its own against device 2, so the copies have a diffusion each with end
+# dummies like device 2's, and their bias sinks, which match nothing drawn, have no dummies.
 ROWS = [
     ("n", small("nfet_01v8", cmfb=True)),
     ("p", small("pfet_01v8", cmfb=True)),
-    ("n", [centroid("xbsink0_p", "xbsink1_p", "ABBA", "vss"), centroid("xbsink0_n", "xbsink1_n", "ABBA", "vss"),
+    ("n", [simple("xbsink0_p", 2), simple("xbsink1_p", 2), simple("xbsink0_n", 2), simple("xbsink1_n", 2),
            simple("xmean_p", 2), simple("xmean_n", 2)]),
     ("n", small("nfet_01v8", cmfb=False)),
-    ("n", [simple("xcasc_p", 4), simple("xcasc_n", 4), simple("xsink_p", 2), simple("xsink_n", 2)]),
-    ("p", [simple("xysrc_p", 8), simple("xysrc_n", 8)]),
+    ("n", [simple("xcasc_p", 3), simple("xcasc_n", 3), simple("xsink_p", 2), simple("xsink_n", 2)]),
+    ("p", [simple("xysrc_p", 6), simple("xysrc_n", 6)]),
     ("p", [centroid("xstore1_p", "xstore2_p", "ABBAABBA", "vdd")]),
     ("p", [centroid("xstore1_n", "xstore2_n", "ABBAABBA", "vdd")]),
     ("p", small("pfet_01v8", cmfb=False)),
-    ("p", [centroid("xcopy0_p", "xcopy1_p", "ABBA", "vdd"), centroid("xcopy0_n", "xcopy1_n", "ABBA", "vdd")]),
-    ("p", [simple("xcopyc0_p", 4), simple("xcopyc1_p", 4), simple("xcopyc0_n", 4), simple("xcopyc1_n", 4)]),
+    ("p", [mirror("xcopy0_p", 2), mirror("xcopy1_p", 2), mirror("xcopy0_n", 2), mirror("xcopy1_n", 2)]),
+    ("p", [simple("xcopyc0_p", 3), simple("xcopyc1_p", 3), simple("xcopyc0_n", 3), simple("xcopyc1_n", 3)]),
 ]
 
 # nets of each cap: top plate, then bottom plate
