@@ -92,12 +92,14 @@ records: all
 # the datasheet's plots, from the records, the model's trim and, for the transistors' points, the
 # rows of a whole sign-off run (VALUES); they are committed with the commit they name
 VALUES ?= build/signoff/skalder/spec/values.csv
+PASSBAND ?= build/passband/run/passband.txt
 plots: records
-	$(PYTHON) doc/plots.py --records build/records/tt --values $(VALUES) \
+	$(PYTHON) doc/plots.py --records build/records/tt --values $(VALUES) --passband $(PASSBAND) \
 	  --label "make plots at $$(git rev-parse --short HEAD)" --out doc
 
 # each block's shortest bench at the crossings of the supply, temperature and passive ranges
-CROSSING_BENCHES := bias clock dac comparator decision sense_pass compliance sar_cosim settle cmfb_loop branch
+CROSSING_BENCHES := bias clock dac comparator decision sense_pass compliance sar_cosim settle cmfb_loop \
+  branch_si_int1 branch_si_int2 branch_si_int3 branch_si_int4 branch_si_int5
 CROSSINGS := ss_cold_high,ff_hot_low,ss_low_rc,ff_high_rc
 
 crossings: all

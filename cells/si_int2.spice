@@ -17,10 +17,10 @@ xsw1n_p y_p pae g1_p vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=4
 xsw1p_p y_p paeb g1_p vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=4.58 ps=4.58
 xsw2n_p y_p pbe g2_p vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=4.58 ps=4.58
 xsw2p_p y_p pbeb g2_p vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=4.58 ps=4.58
-xdum1n_p g1_p paeb g1_p vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.61 as=0.61 pd=2.68 ps=2.68 $ about half the switch cancels the charge it leaves on the gate, set with clock_gen's phases
-xdum1p_p g1_p pae g1_p vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.61 as=0.61 pd=2.68 ps=2.68
-xdum2n_p g2_p pbeb g2_p vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.61 as=0.61 pd=2.68 ps=2.68
-xdum2p_p g2_p pbe g2_p vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.61 as=0.61 pd=2.68 ps=2.68
+xdum1n_p g1_p paeb g1_p vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 ad=0.64 as=0.64 pd=2.78 ps=2.78 $ about half the switch cancels its charge on the gate, and 2.2 um leaves the cell no growth a clock on clock_gen's phases (model bench, tt)
+xdum1p_p g1_p pae g1_p vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.64 as=0.64 pd=2.78 ps=2.78
+xdum2n_p g2_p pbeb g2_p vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 ad=0.64 as=0.64 pd=2.78 ps=2.78
+xdum2p_p g2_p pbe g2_p vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.64 as=0.64 pd=2.78 ps=2.78
 
 * fold-node sink, side p
 xsink_p xp cmfb_in vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=20.58 ps=20.58 $ all 80 uA under CMFB, 4 uA/um at L=0.5, short for little gate C
@@ -54,10 +54,10 @@ xsw1n_n y_n pae g1_n vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=4
 xsw1p_n y_n paeb g1_n vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=4.58 ps=4.58
 xsw2n_n y_n pbe g2_n vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=4.58 ps=4.58
 xsw2p_n y_n pbeb g2_n vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=4.58 ps=4.58
-xdum1n_n g1_n paeb g1_n vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.61 as=0.61 pd=2.68 ps=2.68
-xdum1p_n g1_n pae g1_n vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.61 as=0.61 pd=2.68 ps=2.68
-xdum2n_n g2_n pbeb g2_n vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.61 as=0.61 pd=2.68 ps=2.68
-xdum2p_n g2_n pbe g2_n vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.61 as=0.61 pd=2.68 ps=2.68
+xdum1n_n g1_n paeb g1_n vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 ad=0.64 as=0.64 pd=2.78 ps=2.78
+xdum1p_n g1_n pae g1_n vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.64 as=0.64 pd=2.78 ps=2.78
+xdum2n_n g2_n pbeb g2_n vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 ad=0.64 as=0.64 pd=2.78 ps=2.78
+xdum2p_n g2_n pbe g2_n vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.64 as=0.64 pd=2.78 ps=2.78
 
 * fold-node sink, side n
 xsink_n xn cmfb_in vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=20.58 ps=20.58

@@ -481,3 +481,55 @@ the stored difference, which also holds the cell's own growth a clock.
    clock_gen's phases, with which the dummies were set, the same widths read
    +1.6, +0.9 and +1.9 %, and copy 20.28 with cascode 40.56 and sink 10.14
    gives +0.2, -0.5 and +0.5 %.
+
+si_int1 had the same copy-ratio shortfall and one of its own. In the
+sign-off models the current per um rises as fingers narrow: the drawn
+storage device's eight 13.5 um fingers carry 4.8 % more than one 108 um
+device at the same bias, and the copies' 7.3 um fingers 4.6 % more per um
+again. The first branch bench read device 2 through a one-finger replica
+and the termination side by side, and gave +2.8 and +3.3 % for the forward
+branch and -12.6 and +17.5 % for the termination at tt. With an
+eight-finger replica, the termination read from the differential decay and
+a reference copy without the step subtracted (a drift of 5 nA over the
+decay's two clocks moves the termination by 2 %), the drawn cell read as
+follows (forward branch p and n, termination, in %):
+
+1. Widths scaled: -0.6 / -0.3, +1.8 at tt; -1.3 / -0.9, +1.0 at ss;
+   -0.2 / 0.0, +2.9 at ff. The sinks left 4 to 6 % of the branch bias on
+   the destination.
+2. Forward copy 29.48, termination copy 28.74 (the cell's own leak, 2 to
+   3 % of K1 a clock, adds to the termination), sinks 15.46 and 15.08:
+   -0.1 / +0.2, -0.2; -0.8 / -0.4, -0.8; +0.3 / +0.5, +1.1 (ff out).
+3. Forward copy 29.52, termination copy 28.70, sinks 15.43 and 15.01:
+   0.0 / +0.3, -0.3; -0.7 / -0.3, -0.9; +0.4 / +0.7, +0.9, with every sink
+   within 0.9 % of its bias.
+
+The termination keeps under 0.1 % of margin at ss and ff. The storage
+devices stay at eight fingers, because four of 27 um broke the latch-up
+rules LU.2 and LU.3 in the redraw, and the Y source, cascode and copy
+cascodes were cut to 6, 3 and 3 fingers, which takes the extraction from
+188 to 170 transistors.
+
+Passband spread of the model
+----------------------------
+
+With every branch within 1 % the model bench read 280.28, 278.90 and
+280.43 kHz at tt, ss and ff, inside 280 +- 3 kHz, but a spread from DC to
+241 kHz of 0.171, 0.235 and 0.112 dB against 0.17 (``signoff sim`` of the
+model bench at each corner on 4513cbd). The branch gains were not the
+cause. In the sampled design a leak of each cell at the model's values
+shows that si_int2 to si_int4 did it: they grew by 0.09 to 0.19 % a clock
+at tt and 0.17 to 0.34 % at ss, which alone takes the design's 0.100 dB to
+0.169 dB at tt. The growth is the charge that each storage switch leaves
+on its gate, and the rescaled cells carry larger storage devices and caps
+than the ones the 2.1 um dummies were set on. With 2.2 um dummies in
+si_int2, si_int3 and si_int5 and 2.3 um in si_int4 (whose caps are
+smallest) the cells move by -0.07 to +0.08 % a clock at tt, and the model
+reads 279.45, 278.04 and 279.53 kHz with 0.105, 0.135 and 0.119 dB (the
+same runs on a copy of the tree with the wider dummies, before 7d1ac3e).
+
+si_int1 keeps a loss of its own that the branch rows do not see: device 2
+takes 98.4 % of a step on the input pins or straight onto the fold node
+(branch bench at tt), while its branches copy device 2 within 0.3 %. The
+model counts it in si_int1's copy error (1.6 % at tt, 2.1 and 2.3 % at ss
+and ff), and it takes about 0.4 kHz off the -3 dB point.

@@ -49,7 +49,22 @@ def transistor_points(values_paths):
     return points
 
 
-def response_plot(records, values, label, out):
+def passband_points(path):
+    """Transistor gain at each tone of a passband run (benches/passband.py's passband.txt)."""
+    if not os.path.isfile(path):
+        sys.exit(f"plots: {path}: no such file")
+    points = []
+    with open(path) as text:
+        for line in text:
+            fields = line.split()
+            if len(fields) == 4 and fields[0].replace(".", "").isdigit():
+                points.append((float(fields[0]) * 1e3, float(fields[1])))
+    if not points:
+        sys.exit(f"plots: {path} gives no tone")
+    return points
+
+
+def response_plot(records, values, label, out, passband=None):
     rows = read_csv(os.path.join(records, "response.csv"))
     frequency = [float(r["frequency_hz"]) for r in rows if float(r["frequency_hz"]) > 0]
     gain = [float(r["gain_db"]) for r in rows if float(r["frequency_hz"]) > 0]
@@ -60,6 +75,10 @@ def response_plot(records, values, label, out):
         for corner, points in transistor_points(values).items():
             axis.plot([p[0] / 1e3 for p in points], [p[1] for p in points], markers.get(corner, "s"),
                       color="C3", label=f"transistors, {corner}")
+    if passband:
+        points = passband_points(passband)
+        axis.plot([p[0] / 1e3 for p in points], [p[1] for p in points], "x", color="C2",
+                  label="transistors, tt, passband run")
     axis.axhline(-3, color="0.6", lw=0.8, ls="--")
     axis.set_xlabel("frequency (kHz)")
     axis.set_ylabel("gain (dB)")
@@ -118,12 +137,13 @@ def main(argv=None):
     parser.add_argument("--params", default=None, help="model parameters (default: the records')")
     parser.add_argument("--values", action="append", default=[],
                         help="spec/values.csv of a sign-off run, once or more")
+    parser.add_argument("--passband", default=None, help="passband.txt of make passband")
     parser.add_argument("--label", default="run of the working tree")
     parser.add_argument("--out", default="doc")
     args = parser.parse_args(argv)
     params = args.params or os.path.join(os.path.dirname(os.path.abspath(args.records)),
                                          "sim", "spec", "model", "tt", "model_params.txt")
-    response_plot(args.records, args.values, args.label, args.out)
+    response_plot(args.records, args.values, args.label, args.out, args.passband)
     thd_plot(args.records, args.label, args.out)
     trim_plot(params, args.label, args.out)
     return 0
