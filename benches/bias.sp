@@ -53,9 +53,9 @@ efold fold 0 xrest 0 1
 ey ylevel 0 yrest 0 1
 
 * replicas, each with its gate on a line and its drain where the cell puts it
-* Design currents: 10 uA for a 20/4 sink at 2 uA/sq, 72 uA for the 18/0.5 fold-node
-* sink at 4 uA/um, 20 uA for an 80/2 Y source and 26 uA for a 104/2 storage device
-* at 0.5 uA/sq, 5 uA into each bias diode of trim_dac and sense_load.
+* Design currents: 10 uA for a 20/4 sink at 2 uA/sq, si_int1's fold-node sink at 4 uA/um,
+* 20 uA for an 80/2 Y source and si_int1's storage bias at 0.5 uA/sq, both from the sizing
+* table, and 5 uA into each bias diode of trim_dac and sense_load.
 xrep_vbn rep_vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=20.58 ps=20.58
 vmeter_vbn fold rep_vbn 0
 xrep_vbs rep_vbs vbs 0 0 sky130_fd_pr__nfet_01v8 w={sink_bias1 / 4u} l=0.5 ad={0.29 * sink_bias1 / 4u} as={0.29 * sink_bias1 / 4u} pd={sink_bias1 / 4u + 0.58} ps={sink_bias1 / 4u + 0.58}

@@ -419,6 +419,17 @@ design's parameters, where every case passes. No fix is in yet: the wait
 is to be taken from the ladder design at constants 1 % low, which the
 refitted ladder sets, and the row stays open as ``trim-wait-model``.
 
+With the refitted ladder the wait is 82 clocks (``model/ladder_design.py
+--wait`` at constants 1 % low). On the model's parameters from the block
+simulations of 3e09c09 at tt, ss and ff the logic testbench's 1,082 cases
+end with 5, 8 and 4 failures, every one a boundary case whose residual
+lies 0.01 to 1.2 nA outside +-40 nA, and 148 to 257 cases have a decision
+turned by the ladder's settling (at most 16.5 nA from settled at tt). The
+model's si_int1 loses 1.6 to 2.3 % at its input and leaks 0.5 to 0.6 % a
+clock, which the sampled design that sets the wait does not have, and the
+boundary cases sit 3 nA from a step. The row stays open with these
+figures.
+
 A single-valley fit
 -------------------
 
@@ -526,7 +537,8 @@ than the ones the 2.1 um dummies were set on. With 2.2 um dummies in
 si_int2, si_int3 and si_int5 and 2.3 um in si_int4 (whose caps are
 smallest) the cells move by -0.07 to +0.08 % a clock at tt, and the model
 reads 279.45, 278.04 and 279.53 kHz with 0.105, 0.135 and 0.119 dB (the
-same runs on a copy of the tree with the wider dummies, before 7d1ac3e).
+same runs on a copy of the tree with the wider dummies, committed as
+3e09c09).
 
 si_int1 keeps a loss of its own that the branch rows do not see: device 2
 takes 98.4 % of a step on the input pins or straight onto the fold node

@@ -33,15 +33,15 @@ storage device samples in p2 and is valid from the end of p2 through p1, and
 every bench reads it once a clock at the end of p1 (90 ns after the rising
 edge of clk). Each pin carries a 10 uA bias plus the signal.
 
-After rst_n rises, trim_sar waits 66 clocks with the DAC units dumped, long
+After rst_n rises, trim_sar waits 82 clocks with the DAC units dumped, long
 enough for a 4 sigma offset entering at any cell to come within 10 nA of its
-settled value in the sampled design (`make wait`). It then moves the outputs
+settled value in the sampled design with its constants 1 % low (`make wait`). It then moves the outputs
 to the sense load with the DAC at mid-code, gives the sense load 4 clocks to
 charge, and searches the six bits twice, 2 clocks a bit, first with the
 outputs entering the sense load direct and then crossed, with the same 4
 clocks after the crossing. The sense load's own offset and its half-step
 shift flip with the crossing, so the final code, c1 + c2 + 1 in half units
-of 40 nA, cancels both. trim_done rises on clock 97 after reset release,
+of 40 nA, cancels both. trim_done rises on clock 113 after reset release,
 with the outputs back on the pins.
 
 ## Results
