@@ -7,7 +7,8 @@ was then read and one deck of it run (14 to 19), and the changed plan was
 reviewed again (20 to 24, and the two cases A and B of a second reading).
 The missing noise bench (C) was taken up with the repairs. The landed
 whole circuit was then read at its corners and the changed plan reviewed
-once more (25 to 33).
+once more (25 to 33), and the ladder's constants were refitted after a
+review of the sampled design and of the plan that followed (34 to 41).
 Each finding below has its failing case, its severity, the fix, and the test
 or run of this project that covers it. Where the part that covers it is not
 built yet, the row of ``signoff/pending`` that keeps it open is named
@@ -252,12 +253,12 @@ instead.
      - serious
      - Every branch within 1 % of its K at every corner, trimmed by width
        against a branch bench on each cell.
-     - The model bench reads every branch's copy error from block
-       simulations at each corner and prints the -3 dB point
-       (model_cutoff, 273.6 to 276.4 kHz, doc/model.rst). The trim by width
-       is not built yet: pending rows ``branch-gain-all-cells``,
-       ``si_int1-branch-gain`` and ``branch-bias-sinks``. Only si_int3 has
-       a branch bench today (own row ``branch_gain_si_int3``, -5 to 5 %).
+     - A branch bench on every cell with its own row
+       (``branch_gain_si_int1`` to ``branch_gain_si_int5``, every branch
+       and termination within 1 %, si_int1 on its extraction) and the
+       bias sinks' own rows (``branch_sinks_si_int1`` to
+       ``branch_sinks_si_int5``); the model's ``model_cutoff_refit`` and
+       ``model_passband_spread`` rows (finding 34).
    * - 26
      - The 11 start-up runs of 163 clocks took 14,600 of 19,928 s of
        whole-circuit analysis, so CI could not land on 2 cores.
@@ -327,3 +328,74 @@ instead.
      - headroom bench at tt and ss; the gmin stepping that signoff's
        HSPICE compatibility mode still needs at most sweep points is the
        pending row ``headroom-operating-point``.
+   * - 34
+     - The sampled design is not a 0.1 dB Chebyshev: the fit counted only
+       interior valleys and converged to a single valley, within 0.1 dB
+       to 221 kHz and 0.43 dB peak to peak from DC to 241 kHz.
+     - serious
+     - The fit pushes out the edge within 0.1 dB peak to peak with the
+       -3 dB point at 280 kHz from the DC gain: K = 0.2714, 0.2058,
+       0.1725, edge 241.2 kHz. Every cell rescaled by 1/K and trimmed.
+     - ``tests/test_ladder_design.py`` (two valleys and three peaks, the
+       old constants fail); the model's ``model_cutoff_refit`` and
+       ``model_passband_spread`` rows; ``make passband``
+       (doc/passband.rst).
+   * - 35
+     - CI no longer fits a 2-core machine nor 60 minutes on 8.
+     - serious
+     - tone_100k reads the model's agreement in the same run (three
+       transistor runs fewer). The cheaper whole-circuit clock is still
+       to come.
+     - doc/speed.rst and the pending row ``ci-time``.
+   * - 36
+     - Nothing in CI saw whether the refit reached the transistors, and
+       benches held the old constants and design currents.
+     - serious
+     - Every bench reads K from ``benches/ladder_design.inc`` and the
+       design currents from the sizing table's include
+       ``benches/sizing.inc`` (both rebuilt and compared by the
+       sign-off); the planted si_int3 patches carry the new widths.
+     - The branch rows and the model's own rows;
+       ``tests/test_sizing.py`` (the cells against the table).
+   * - 37
+     - two_tone can't start like tone_100k in 60 clocks, and tone_100k's
+       window from clock 35 holds -69.8 dBc of start transient.
+     - serious
+     - tone_100k's window starts at clock 40. two_tone's own start
+       correction is still to come.
+     - ``tests/test_ladder_design.py`` (tone start at K scales of 1.0,
+       0.98 and 0.96, below -70 dBc from clock 40); the pending row
+       ``two-tone-start``.
+   * - 38
+     - The 1 % branch budget can't hold the 0.1 dB spread on transistors.
+     - serious
+     - The design keeps 0.1 dB; the transistors are held to 280 +- 3 kHz
+       and 0.17 dB through the model, and the spread on transistors is
+       recorded by the passband run.
+     - ``model_cutoff_refit``, ``model_passband_spread``;
+       doc/passband.rst.
+   * - 39
+     - The wait had little margin at the transistors' constants.
+     - minor
+     - The wait is taken at constants 1 % low: 82 clocks.
+     - ``tests/test_ladder_design.py`` (78, 77, 82, 77 and 69 clocks at
+       the design's constants, 86 at 2.6 % low, and the RTL's wait at
+       least the longest at 1 % low); the pending row
+       ``trim-wait-model``.
+   * - 40
+     - A -3 dB point read from the peak and one from DC differ by about
+       0.5 kHz.
+     - minor
+     - The -3 dB point is read from the DC gain in the design, the model
+       and the passband run.
+     - ``tests/test_ladder_design.py``, ``tests/test_model_params.py``,
+       ``tests/test_passband.py``.
+   * - 41
+     - startup and sar_cosim stopped before a trim_done near clock 113,
+       trim_sar_tb kept its own wait of 66, and the ladder tests expected
+       the old waits.
+     - minor
+     - Both decks run past clock 113; the testbenches read the RTL's own
+       wait; the tests expect the new waits.
+     - startup's ``trim_clocks`` row; sar_cosim's ``trim_sequence``;
+       ``make unit`` and the logic bench.
