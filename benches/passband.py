@@ -129,7 +129,7 @@ def main(argv=None):
         os.makedirs(args.out, exist_ok=True)
         k = model_params.design_k()
         # one folder a tone, so that each ngspice run keeps its own .spiceinit and log
-        folders = [os.path.join(args.out, f"{f / 1e3:.0f}k") for f in TONES]
+        folders = [os.path.join(os.path.abspath(args.out), f"{f / 1e3:.0f}k") for f in TONES]
         for folder in folders:
             os.makedirs(folder, exist_ok=True)
         with ThreadPoolExecutor(max_workers=args.jobs) as pool:

@@ -39,7 +39,7 @@ clock before the pulse and on the three after it. ``model/model_params.py``
 runs the deck three times in one ngspice session:
 
 * a 2 uA pulse at the 5 MHz clock,
-* a pulse of each cell's design bias (26, 33, 35, 22 and 17 uA) at 5 MHz,
+* a pulse of each cell's design bias (27, 36, 36.5, 27 and 18.4 uA, from the sizing table) at 5 MHz,
 * the 2 uA pulse at a 1 MHz clock, where every phase has settled.
 
 From the settled run, the branch's gain against its design constant gives
