@@ -110,46 +110,39 @@ Records
 on its parameters: the full response (DC to 1.5 MHz, 1 kHz steps round the
 ripple edge and the corner), THD against input level at 100 kHz, and the
 logic bench's 1,082 trim cases around the model with these parameters in
-place of the design's. From ``make records`` at e844a3a:
+place of the design's. From ``make records`` at 0236a8d:
 
 ============================  ===========
 Record                        Model, tt
 ============================  ===========
-DC gain                       -0.198 dB
--3 dB point                   274.61 kHz
-spread, DC to 241 kHz         0.542 dB
-gain at 100 kHz               -0.226 dB
-rejection at 1 MHz            61.61 dB
+DC gain                       -0.132 dB
+-3 dB point                   279.45 kHz
+spread, DC to 241 kHz         0.105 dB
+gain at 100 kHz               -0.111 dB
+rejection at 1 MHz            62.98 dB
 ============================  ===========
 
 ==================  ==========  ==========
 Input (uA rms)      Gain (dB)   THD (dBc)
 ==================  ==========  ==========
-0.5                 -0.2260     -97.2
-1                   -0.2260     -85.2
-2                   -0.2259     -73.2
-4                   -0.2258     -61.1
-6                   -0.2257     -54.1
-8                   -0.2255     -49.1
-10                  -0.2253     -45.2
-12                  -0.2252     -42.0
+0.5                 -0.1113     -98.5
+1                   -0.1113     -86.4
+2                   -0.1113     -74.4
+4                   -0.1113     -62.3
+6                   -0.1113     -55.3
+8                   -0.1114     -50.3
+10                  -0.1115     -46.4
+12                  -0.1116     -43.2
 ==================  ==========  ==========
 
-The THD at 4 uA rms compares with the transistors' -58.8 dBc at tt.
-
-With the tt parameters the ladder settles more slowly than the design's,
-because si_int2 to si_int4 grow a little each clock. At the first decisions
-after the 66-clock wait it is still -8.8 to +17.2 nA from its settled
-value in 223 of the 1,082 cases (listed as unsettled by the bench), against
-the 10 nA that the wait was set for. The bench follows the decision that the
-comparator saw, so these cases still pass, but the wait is short by the
-model's own figures (pending row ``trim-wait-model``). Of the 1,082 cases, 2
-miss the plan's +-40 nA residual with the tt parameters: the boundary cases "direct 8 above" (-40.53 nA) and "direct 18"
-(-40.41 nA), both at zero sense offset. They are aimed exactly at a
-decision threshold of the design's ladder, and the corner's own branch
-offsets (si_int1's branch reads -4.1 nA) move the output offset by a few
-tenths of a nA past it. The residual then lies a few tenths of a nA past
-the half step, as any offset that sits that far past a threshold would.
+With the tt parameters the ladder settles more slowly than the design's. At
+the first decisions after the 82-clock wait it is still up to 16.5 nA from
+its settled value in 233 of the 1,082 cases (listed as unsettled by the
+bench), against the 10 nA that the wait was set for. The bench follows the
+decision that the comparator saw, so most of these cases still pass. Of the
+1,082 cases, 5 miss the plan's +-40 nA residual with the tt parameters, by
+0.07 to 1.14 nA, all of them boundary cases aimed 3 nA past a decision
+threshold of the design's ladder (pending row ``trim-wait-model``).
 Against the 100 nA row the trim keeps its 30 nA comparator share and 10 nA
 DAC share. With the design's own parameters (the logic bench in the
-sign-off) every case passes. The two misses stay listed in this record.
+sign-off) every case passes. The five misses stay listed in this record.
