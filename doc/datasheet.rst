@@ -62,18 +62,18 @@ output 90 ns after the rising edge of clk.
 Corner   Valid after clk rises   Valid until
 =======  ======================  ====================
 tt       22.5 ns                 112.5 ns
-ss       45.0 ns                 121.0 ns
-ff       17.0 ns                 108.5 ns
+ss       44.5 ns                 120.0 ns
+ff       16.5 ns                 108.5 ns
 =======  ======================  ====================
 
-At every corner the pins hold from 45 ns to 108.5 ns after the rising edge
+At every corner the pins hold from 44.5 ns to 108.5 ns after the rising edge
 of clk. The figures are the tone_100k bench's valid_from_ns and valid_to_ns
-in the clean-clone sign-off run of e844a3a.
+in the clean-clone sign-off run of 0236a8d.
 
 Results
 -------
 
-All figures are from the clean-clone sign-off run of e844a3a (``.ci/run``,
+All figures are from the clean-clone sign-off run of 0236a8d (``.ci/run``,
 SIGNOFF PASS). "Extracted" means the whole circuit with si_int1 as its
 capacitance-only extraction and every other block as its schematic with
 junction areas and estimated wire loads. "Model" means the SystemVerilog
@@ -83,30 +83,36 @@ that corner (doc/model.rst).
 =====================================  ==================  ==========  ==========  ==========  ==========
 Figure                                 Limit               tt          ss          ff          Netlist
 =====================================  ==================  ==========  ==========  ==========  ==========
-gain at 100 kHz less the design        -0.5 to 0.5 dB      -0.040      +0.091      -0.213      extracted
-rejection, 100 kHz less 1 MHz          at least 40 dB      62.2        62.5        61.7        extracted
-THD at 100 kHz, 4 uA rms               at most -40 dBc     -58.8       -56.0       -60.9       extracted
-supply power                           at most 3.6 mW      1.74        1.53 (*)    1.98 (*)    extracted
-offset after trim                      -100 to 100 nA      12.5        12.9        12.2        extracted
-offset after trim, 8 samples           -100 to 100 nA      -18.7 to
-                                                           +6.3                                extracted
-offset before trim, 8 samples          printed             -521 to
-                                                           +473                                extracted
-clocks to a settled trim               at most 200         97.1        97.1        97.1        extracted
+gain at 100 kHz less the design        -0.5 to 0.5 dB      -0.036      +0.045      -0.156      extracted
+rejection, 100 kHz less 1 MHz          at least 40 dB      64.1        64.0        63.8        extracted
+THD at 100 kHz, 4 uA rms               at most -40 dBc     -60.3       -58.3       -57.3       extracted
+supply power                           at most 3.6 mW      1.84        1.62 (*)    2.08 (*)    extracted
+offset after trim                      -100 to 100 nA      12.5        12.9        12.5        extracted
+offset after trim, 8 samples           -100 to 100 nA      -21.1 to
+                                                           +27.2                               extracted
+offset before trim, 8 samples          printed             -394 to
+                                                           +759                                extracted
+clocks to a settled trim               at most 200         113.1       113.1       113.1       extracted
 comparator offset, 20 samples          -30 to 30 nA        0 to 5                              schematic
-settling, full-scale step to 0.1 %     at most 80 ns       67.3        67.8        69.7        extracted
-CMFB phase margin                      at least 50 deg     88.7        90.3        86.8        extracted
-headroom at 1.8 V                      at least 0 mV                   275.7                   extracted
--3 dB point                            265 to 295 kHz      274.6       273.6       276.3       model
-model gain less transistors, 100 kHz   -0.3 to 0.3 dB      -0.087      -0.071      +0.006      model
-dynamic range, kT/C estimate           60 dB (stretch)     43.0        43.0        43.0        extracted
+settling, full-scale step to 0.1 %     at most 80 ns       66.2        66.6        68.5        extracted
+CMFB phase margin                      at least 50 deg     89.6        91.5        87.7        extracted
+headroom at 1.8 V                      at least 0 mV                   274.7                   extracted
+-3 dB point                            265 to 295 kHz      279.4       278.0       279.5       model
+passband spread, DC to 241 kHz         at most 0.17 dB     0.105       0.135       0.119       model
+-3 dB point, passband run              (280 +- 2 kHz aim)  279.5                               extracted
+passband spread, passband run          (0.1 dB aim)        0.102                               extracted
+model gain less transistors, 100 kHz   -0.3 to 0.3 dB      -0.086      -0.069      -0.112      model
+dynamic range, kT/C estimate           60 dB (stretch)     42.8        42.8        42.8        extracted
 =====================================  ==================  ==========  ==========  ==========  ==========
 
 (*) Power is specified at tt. The ss and ff figures are the tone_100k
 bench's own prints in the same run.
 
-The model's -3 dB point sits about 5 kHz below the design's 280 kHz because
-every branch copies 1.5 to 3 % low at tt (doc/model.rst). The trim logic
+Every branch of every integrator copies its constant within 1 % at every
+corner (own rows in the README), and the model's -3 dB point sits within
+2 kHz of the design's 280 kHz. The passband run's two rows come from
+``make passband`` on the cells of 3e09c09, which 0236a8d holds unchanged
+(doc/passband.rst). The trim logic
 passes its 1,082 cases around the model and the reset test in Icarus, and
 its routed layout on sky130_fd_sc_hd has no violation, with 155.1 ns of
 setup and 0.23 ns of hold slack at the slow and fast corners with a 5 %
@@ -119,12 +125,13 @@ Curves
 .. image:: response.png
 
 The model's frequency response at tt, with the transistors' gain at
-100 kHz and at 1 MHz at each corner.
+100 kHz and at 1 MHz at each corner and the passband run's twelve tones at
+tt.
 
 .. image:: trim.png
 
 A start-up trim of the model at tt: the untrimmed offset settles through the
-ladder during the 66-clock wait, then the two searches set the code.
+ladder during the 82-clock wait, then the two searches set the code.
 
 .. image:: thd.png
 
@@ -132,7 +139,7 @@ THD of the model at 100 kHz against input level (tt).
 
 .. image:: si_int1_layout.png
 
-The drawn si_int1 with its CMFB (71,668 um2).
+The drawn si_int1 with its CMFB (60,932 um2).
 
 The plots are written by ``doc/plots.py`` (``make plots``), from
 the model's records at tt of e844a3a (``make records``) and the rows of the sign-off run above, with the commit in each plot's title.

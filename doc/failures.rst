@@ -425,7 +425,7 @@ simulations of 3e09c09 at tt, ss and ff the logic testbench's 1,082 cases
 end with 5, 8 and 4 failures, every one a boundary case whose residual
 lies 0.01 to 1.2 nA outside +-40 nA, and 148 to 257 cases have a decision
 turned by the ladder's settling (at most 16.5 nA from settled at tt). The
-model's si_int1 loses 1.6 to 2.3 % at its input and leaks 0.5 to 0.6 % a
+model's si_int1 loses 1.6 to 2.3 % at its input and leaks 0.5 to 1.0 % a
 clock, which the sampled design that sets the wait does not have, and the
 boundary cases sit 3 nA from a step. The row stays open with these
 figures.

@@ -67,20 +67,26 @@ takes about 90 s a corner.
 =====================  ============  ============  ============
 Figure                 tt            ss            ff
 =====================  ============  ============  ============
-cutoff_khz             274.61        273.58        276.35
-passband spread (dB)   0.542         0.538         0.568
-gain at 100 kHz (dB)   -0.226        -0.079        -0.306
-copy errors (%)        1.5 to 3.1    2.1 to 3.6    0.8 to 2.6
-leak a clock (%)       -0.31 to 1.5  -0.55 to 1.5  -0.06 to 0.18
+cutoff_khz             279.45        278.04        279.53
+passband spread (dB)   0.105         0.135         0.119
+gain at 100 kHz (dB)   -0.111        -0.013        -0.258
+copy errors (%)        -0.1 to 1.6   0.5 to 2.1    -0.5 to 2.1
+leak a clock (%)       0.01 to 0.61  -0.08 to 0.54 0.11 to 1.00
 =====================  ============  ============  ============
 
 The figures are the model bench's prints in the clean-clone sign-off run of
-e844a3a, and the parameters those of its run folders. The negative leaks of si_int2 to
-si_int4 are the growth a clock that ``doc/speed.rst`` reports for a lone
-cell. The settling errors read -0.09 to +0.004 %, which is below what the
-two clocks resolve. The passband spread of the design itself is 0.43 dB to
-241 kHz with today's constants, which were fitted before the ripple edge
-was pushed out.
+0236a8d, and the parameters those of its run folders. si_int1 carries the
+largest copy error and leak, because device 2 takes only about 98.4 % of
+what reaches its pins or its fold node (doc/failures.rst, Passband spread
+of the model). The settling errors are below what the two clocks resolve.
+
+Before the refit, with the single-valley constants and the cells sized for
+them, the same rows read 274.61, 273.58 and 276.35 kHz and a spread of
+0.542, 0.538 and 0.568 dB (clean-clone run of e844a3a). With the refitted
+constants and every branch within 1 %, but before the storage-gate dummies
+were widened, they read 280.28, 278.90 and 280.43 kHz and 0.171, 0.235 and
+0.112 dB (``signoff sim`` of the model bench at each corner on 4513cbd).
+The design itself has 280.00 kHz and 0.100 dB.
 
 Agreement with the transistors
 ------------------------------
@@ -93,14 +99,14 @@ clock, plus the start correction of ``benches/tone_start.inc``, with the
 same 50-clock window. The transistors' first sample, read at the end of p1,
 holds what si_int5 stored on the clock before, so the model's window starts
 one clock earlier. It prints model_error_db, the model's gain less the
-transistors'. In the clean-clone sign-off run of e844a3a:
+transistors'. In the clean-clone sign-off run of 0236a8d:
 
 ======  ===================  =====================  ============
 Corner  Transistors (dB)     Model (dB)             Error (dB)
 ======  ===================  =====================  ============
-tt      -0.139               -0.226                 -0.087
-ss      -0.008               -0.079                 -0.071
-ff      -0.312               -0.305                 +0.006
+tt      -0.025               -0.111                 -0.086
+ss      +0.056               -0.013                 -0.069
+ff      -0.145               -0.257                 -0.112
 ======  ===================  =====================  ============
 
 Records

@@ -249,6 +249,19 @@ configurations. ``run-cost`` counts 8,940 s of analysis time and estimates
 101 minutes for the whole sign-off stage on 2 cores with the other runs'
 3,745 s of wall time.
 
+The clean-clone ``.ci/run`` of 0236a8d, the first with the refitted ladder
+(the 82-clock wait, startup at 127 clocks, tone_100k's window from clock
+40, five branch benches and the model's passband rows), took 2,034 s (34
+minutes), SIGNOFF PASS on both configurations. ``run-cost`` counts 1,697
+whole-circuit clocks in the runs that print their analysis time, 8,729 s of
+analysis time in all, 78 minutes for those runs on 2 cores at 5.5 s a
+clock, and 105 minutes for the whole sign-off stage with the other runs'
+3,277 s of wall time (tone_100k's three runs, which print no analysis time
+of their own, are counted there by their wall time of about 520 s each).
+The startup runs cost 4.4 to 5.8 s a clock with eight side by side, well
+below the 7 to 17 s of earlier days, so the 34 minutes say more about the
+machine that day than about the tree. ``ci-time`` stays open.
+
 The main job
 ------------
 

@@ -46,8 +46,8 @@ with the outputs back on the pins.
 
 ## Results
 
-These figures come from the clean-clone `.ci/run` of commit e844a3a (8
-cores, empty HOME, 1,980 s, SIGNOFF PASS on both configurations), at
+These figures come from the clean-clone `.ci/run` of commit 0236a8d (8
+cores, empty HOME, 2,034 s, SIGNOFF PASS on both configurations), at
 reltol 2e-4 with KLU and xtrtol 7, with the SAR verilated for d_cosim.
 si_int1 is simulated as its capacitance-only extraction in every bench
 that holds it (marked extracted), and every other block as its schematic
@@ -58,55 +58,62 @@ doc/datasheet.rst gives the figures with their curves.
 
 | Row | Limit | tt | ss | ff | Netlist | State |
 |---|---|---|---|---|---|---|
-| gain_100k_typical | -0.5 to 0.5 dB | -0.040 dB | | | extracted si_int1 | met |
-| gain_100k | -0.5 to 0.5 dB | -0.040 dB | +0.091 dB | -0.213 dB | extracted si_int1 | met |
-| rejection_1m | at least 40 dB | 62.2 dB | 62.5 dB | 61.7 dB | extracted si_int1 | met |
-| thd_100k | at most -40 dBc | -58.8 dBc | -56.0 dBc | -60.9 dBc | extracted si_int1 | met |
-| power | at most 3.6 mW | 1.74 mW | | | extracted si_int1 | met |
-| offset_trimmed | -100 to 100 nA | 12.5 nA | 12.9 nA | 12.2 nA | extracted si_int1 | met |
-| offset_trimmed_mismatch | -100 to 100 nA, 8 samples | -18.7 to +6.3 nA | | | extracted si_int1 | met |
-| offset_untrimmed_mismatch | printed | -521 to +473 nA | | | extracted si_int1 | printed |
-| trim_clocks | at most 200 | 97.1 | 97.1 | 97.1 | extracted si_int1 | met |
+| gain_100k_typical | -0.5 to 0.5 dB | -0.036 dB | | | extracted si_int1 | met |
+| gain_100k | -0.5 to 0.5 dB | -0.036 dB | +0.045 dB | -0.156 dB | extracted si_int1 | met |
+| rejection_1m | at least 40 dB | 64.1 dB | 64.0 dB | 63.8 dB | extracted si_int1 | met |
+| thd_100k | at most -40 dBc | -60.3 dBc | -58.3 dBc | -57.3 dBc | extracted si_int1 | met |
+| power | at most 3.6 mW | 1.84 mW | | | extracted si_int1 | met |
+| offset_trimmed | -100 to 100 nA | 12.5 nA | 12.9 nA | 12.5 nA | extracted si_int1 | met |
+| offset_trimmed_mismatch | -100 to 100 nA, 8 samples | -21.1 to +27.2 nA | | | extracted si_int1 | met |
+| offset_untrimmed_mismatch | printed | -394 to +759 nA | | | extracted si_int1 | printed |
+| trim_clocks | at most 200 | 113.1 | 113.1 | 113.1 | extracted si_int1 | met |
 | comparator_offset | -30 to 30 nA | 0 nA | 0 nA | 0 nA | schematic | met |
 | comparator_offset_mismatch | -30 to 30 nA, 20 samples | 0 to 5 nA | | | schematic | met |
-| settle | at most 80 ns | 67.3 ns | 67.8 ns | 69.7 ns | extracted si_int1 | met |
-| settle_drawn (si_int1 configuration) | at most 80 ns | | 67.8 ns | | extracted si_int1 | met |
-| cmfb_phase_margin | at least 50 deg | 88.7 deg | 90.3 deg | 86.8 deg | extracted si_int1 | met |
-| headroom (1.8 V) | at least 0 mV | | 275.7 mV | | extracted si_int1 | met |
-| model_cutoff | 265 to 295 kHz | 274.6 kHz | 273.6 kHz | 276.3 kHz | model, from block simulations (extracted si_int1) | met |
-| model_agreement | -0.3 to 0.3 dB | -0.087 dB | -0.071 dB | +0.006 dB | model against extracted si_int1 | met |
+| settle | at most 80 ns | 66.2 ns | 66.6 ns | 68.5 ns | extracted si_int1 | met |
+| settle_drawn (si_int1 configuration) | at most 80 ns | | 66.6 ns | | extracted si_int1 | met |
+| cmfb_phase_margin | at least 50 deg | 89.6 deg | 91.5 deg | 87.7 deg | extracted si_int1 | met |
+| headroom (1.8 V) | at least 0 mV | | 274.7 mV | | extracted si_int1 | met |
+| model_cutoff | 265 to 295 kHz | 279.4 kHz | 278.0 kHz | 279.5 kHz | model, from block simulations (extracted si_int1) | met |
+| model_agreement | -0.3 to 0.3 dB | -0.086 dB | -0.069 dB | -0.112 dB | model against extracted si_int1 | met |
 | sar_bench | 0 failures | 0 | | | Icarus, model | met |
 | sar_bench_cases | at least 100 | 1,082 | | | Icarus, model | met |
 | reset_test | 0 unknown outputs | 0 | | | Icarus | met |
 | flow_violations | 0 | 0 | | | OpenROAD, sky130_fd_sc_hd | met |
-| flow_setup_slack | at least 0 ns | 155.14 ns (slow and fast, 5 % derate) | | | OpenROAD | met |
-| flow_hold_slack | at least 0 ns | 0.23 ns (slow and fast, 5 % derate) | | | OpenROAD | met |
-| dynamic_range (stretch) | at least 60 dB | 43.0 dB | 43.0 dB | 43.0 dB | extracted si_int1 | missed, printed only |
-| headroom_low_supply (1.62 V, own) | at least 0 mV | | 101.6 mV | | extracted si_int1 | met |
-| bias_hold (own) | -10 to 10 % | -4.1 % | -8.6 % | +1.9 % | extracted si_int1 | met |
-| cm_decay (own) | at most 0.5 | 0.135 | 0.140 | 0.137 | extracted si_int1 | met |
-| bias_lines (own) | -10 to 10 % | -2.8 to +1.6 % | -3.9 to +0.5 % | -2.7 to +2.1 % | schematic | met |
-| bias_lines_mismatch (own) | -10 to 10 %, 8 samples | -4.2 to +7.9 % | | | schematic | met |
+| flow_setup_slack | at least 0 ns | 155.1 ns (slow and fast, 5 % derate) | | | OpenROAD | met |
+| flow_hold_slack | at least 0 ns | 0.24 ns (slow and fast, 5 % derate) | | | OpenROAD | met |
+| dynamic_range (stretch) | at least 60 dB | 42.8 dB | 42.8 dB | 42.8 dB | extracted si_int1 | missed, printed only |
+| headroom_low_supply (1.62 V, own) | at least 0 mV | | 100.9 mV | | extracted si_int1 | met |
+| bias_hold (own) | -10 to 10 % | +2.4 % | -2.8 % | +5.2 % | extracted si_int1 | met |
+| cm_decay (own) | at most 0.5 | 0.133 | 0.139 | 0.134 | extracted si_int1 | met |
+| bias_lines (own) | -10 to 10 % | -2.8 to +1.7 % | -3.9 to +0.2 % | -2.8 to +3.3 % | schematic | met |
+| bias_lines_mismatch (own) | -10 to 10 %, 8 samples | -4.4 to +9.0 % | | | schematic | met |
 | decision_settle (own) | -10 to 10 nA | 0.12 nA | 0.03 nA | 0.29 nA | schematic | met |
 | sense_pass_drop (own) | at most 50 mV | 0.69 mV | 5.2 mV | 0.48 mV | schematic | met |
-| output_compliance (own) | at least 100 mV | 477 mV | 220 mV | 637 mV | schematic | met |
+| output_compliance (own) | at least 100 mV | 461 mV | 157 mV | 637 mV | schematic | met |
 | dac_steps (own) | -10 to 10 nA | -0.8 nA | -1.2 nA | -0.6 nA | schematic | met |
 | clock_gap (own) | at least 2 ns | 4.00 ns | 5.65 ns | 3.22 ns | schematic | met |
 | clock_early (own) | at least 1 ns | 1.95 ns | 2.88 ns | 1.56 ns | schematic | met |
 | trim_sequence (own) | -40 to 40 nA | 19 nA | 19 nA | 19 nA | schematic, behavioural sense path | met |
-| branch_gain_si_int3 (own) | -5 to 5 % | -1.7 % | -2.4 % | -1.3 % | schematic | met |
+| branch_gain_si_int1 (own) | -1 to 1 % | -0.27 to +0.33 % | -0.94 to -0.32 % | +0.42 to +0.91 % | extracted si_int1 | met |
+| branch_gain_si_int2 (own) | -1 to 1 % | +0.03 to +0.21 % | -0.60 to -0.36 % | +0.33 to +0.47 % | schematic | met |
+| branch_gain_si_int3 (own) | -1 to 1 % | +0.04 to +0.22 % | -0.61 to -0.35 % | +0.35 to +0.50 % | schematic | met |
+| branch_gain_si_int4 (own) | -1 to 1 % | -0.01 to +0.25 % | -0.64 to -0.29 % | +0.31 to +0.52 % | schematic | met |
+| branch_gain_si_int5 (own) | -1 to 1 % | -0.04 to +0.71 % | -0.69 to +0.05 % | +0.25 to +0.93 % | schematic, clock_gen phases | met |
+| branch_sinks_si_int1 to 5 (own) | -2 to 2 % | -0.49 to +0.14 % | +0.32 to +0.87 % | -0.82 to +0.34 % | as above | met |
+| model_cutoff_refit (own) | 277 to 283 kHz | 279.4 kHz | 278.0 kHz | 279.5 kHz | model | met |
+| model_passband_spread (own) | at most 0.17 dB | 0.105 dB | 0.135 dB | 0.119 dB | model | met |
 
 The three planted faults of this configuration are caught by the sign-off
-run: a halved branch of si_int3 (branch bench), si_int3's second storage
-device typed at si_int1's width (model_cutoff, 308.2 to 310.9 kHz over the
-corners in the clean-clone run of bf43118), and trim_sar's keep decision
-inverted (sar_bench).
+run: a halved branch of si_int3 (branch_gain_si_int3, down to -49.3 %),
+si_int3's second storage device typed at si_int1's width (model_cutoff,
+312.2 to 314.2 kHz over the corners), and trim_sar's keep decision inverted
+(sar_bench), all in the clean-clone run of 0236a8d.
 
 The pins hold the differential output within 0.1 % of full scale for pin
-voltages from 0 to 1.22 V at tt, 0.40 to 1.01 V at ss (1.62 V, -40 C) and
-0 to 1.38 V at ff (1.98 V, 85 C), with si_int5 at full scale and the whole
-trim range on one pin (compliance bench). The next stage in the benches
-sits at 0.64 to 0.79 V over its swing of 10 uA +- 4.09 uA a pin.
+voltages from 0.02 to 1.21 V at tt, 0.41 to 0.95 V at ss (1.62 V, -40 C)
+and 0 to 1.37 V at ff (1.98 V, 85 C), with si_int5 at full scale and the
+whole trim range on one pin (compliance bench). The next stage in the
+benches sits at 0.64 to 0.79 V over its swing of 10 uA +- 4.09 uA a pin.
 
 The comparator figure is the offset that the two searches leave, the mean
 of two trip points on the bench's 10 nA grid, so it reads 0 or 5 nA. The
@@ -114,7 +121,7 @@ sense path's own offset, which the searches cancel, reached -710 to +490 nA
 in the mismatch samples of d6a5ffb, and takes that share of the DAC's +-2.52 uA range. The
 drawn si_int1 alone (`signoff/si_int1.toml`) passes Magic DRC with no
 error, matches its schematic in netgen (99 devices, 27 ports) and settles in
-67.8 ns at ss on its extraction, where the drawn wiring adds 3,116 fF.
+66.6 ns at ss on its extraction, where the drawn wiring adds 2,808 fF.
 
 The open rows and unbuilt parts, with their reasons, are listed in
 `signoff/pending`. doc/failures.rst keeps each attempt at a missed limit,
@@ -126,12 +133,13 @@ doc/speed.rst the simulation cost.
 
 si_int1 with its CMFB is drawn by `layout/si_int1.py`, a klayout.db script
 that reads the devices' sizes and nets from the schematic, places the
-storage pairs (ABBAABBA), the branch mirrors and the branch sinks in common
-centroid with dummies at the ends, and routes with straight wires on metal1
-to metal4. `signoff/si_int1.toml` checks it in Magic (DRC) and netgen (LVS)
+storage pairs in common centroid (ABBAABBA, eight 13.5 um fingers a device,
+because wider fingers break the latch-up rules), each trimmed branch copy in
+a diffusion of its own with dummies at the ends, and routes with straight
+wires on metal1 to metal4. `signoff/si_int1.toml` checks it in Magic (DRC) and netgen (LVS)
 and simulates its capacitance-only extraction. Every bench that uses
 si_int1, the whole circuit included, simulates the extracted cell. The cell
-is 71,668 um2. `make layout-png` writes the picture below.
+is 60,932 um2. `make layout-png` writes the picture below.
 
 ![si_int1 layout](doc/si_int1_layout.png)
 
