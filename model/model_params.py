@@ -16,7 +16,6 @@ benches/tone_bench.py calls corner_parameters and model_tone_gain for the model'
 import argparse
 import math
 import os
-import re
 import subprocess
 import sys
 
@@ -29,6 +28,7 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 import ladder_design  # noqa: E402
 import measure  # noqa: E402
 import spice_deck  # noqa: E402
+import size_integrators  # noqa: E402
 from size_integrators import BIAS  # noqa: E402
 
 CLOCK = 200e-9
@@ -59,16 +59,11 @@ def design_k(include=os.path.join(ROOT, "benches", "ladder_design.inc")):
     """K1 to K5 from the generated ladder design include."""
     if not os.path.isfile(include):
         raise ModelError(f"{include}: no such file")
-    values = {}
-    pattern = re.compile(r"^\.param\s+ladder_k([1-5])\s*=\s*(\S+)\s*$")
-    with open(include) as text:
-        for line in text:
-            found = pattern.match(line.strip())
-            if found:
-                values[int(found.group(1))] = float(found.group(2))
-    if sorted(values) != [1, 2, 3, 4, 5]:
-        raise ModelError(f"{include}: expected ladder_k1 to ladder_k5")
-    return [values[n] for n in range(1, 6)]
+    try:
+        k = size_integrators.design_k(include)
+    except ValueError as error:
+        raise ModelError(str(error))
+    return [k[n] for n in range(1, 6)]
 
 
 def branch_constant(k, branch):
