@@ -538,7 +538,10 @@ si_int2, si_int3 and si_int5 and 2.3 um in si_int4 (whose caps are
 smallest) the cells move by -0.07 to +0.08 % a clock at tt, and the model
 reads 279.45, 278.04 and 279.53 kHz with 0.105, 0.135 and 0.119 dB (the
 same runs on a copy of the tree with the wider dummies, committed as
-3e09c09).
+3e09c09). The wider dummies move what the decay benches read as
+termination: si_int5's termination now reads +0.71, +0.05 and +0.93 % at
+tt, ss and ff against +0.24, -0.45 and +0.53 % before, still inside 1 %,
+and the clean-clone run of 0236a8d gives the same model figures.
 
 si_int1 keeps a loss of its own that the branch rows do not see: device 2
 takes 98.4 % of a step on the input pins or straight onto the fold node
