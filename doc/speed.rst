@@ -262,6 +262,12 @@ The startup runs cost 4.4 to 5.8 s a clock with eight side by side, well
 below the 7 to 17 s of earlier days, so the 34 minutes say more about the
 machine that day than about the tree. ``ci-time`` stays open.
 
+The clean-clone ``.ci/run`` of 30ad1af (documents and the model's K reader
+changed since 0236a8d) took 1,787 s (30 minutes), SIGNOFF PASS on both
+configurations with the same figures. ``run-cost`` counts 7,690 s of
+analysis time and estimates 104 minutes for the whole sign-off stage on 2
+cores with the other runs' 3,160 s of wall time.
+
 The main job
 ------------
 
