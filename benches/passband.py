@@ -82,17 +82,40 @@ def errors_on_design(k, frequencies, errors, top=None):
 
 
 def cutoff_hz(k, frequencies, errors):
-    grid, db = errors_on_design(k, frequencies, errors)
-    below = np.nonzero(db <= -3.0)[0]
-    if len(below) == 0:
+    try:
+        return ladder_design.first_fall(*errors_on_design(k, frequencies, errors))
+    except ValueError:
         raise PassbandError("the response never falls 3 dB below its DC gain")
-    i = below[0]
-    return grid[i - 1] + (grid[i] - grid[i - 1]) * (-3.0 - db[i - 1]) / (db[i] - db[i - 1])
 
 
 def spread_db(k, frequencies, errors, edge=EDGE):
     _, db = errors_on_design(k, frequencies, errors, top=edge)
     return float(db.max() - db.min())
+
+
+HEADER = "frequency_khz transistors_db design_db error_db"
+
+
+def read_points(path):
+    """(Hz, transistor dB) of each tone in a passband.txt that main() wrote."""
+    if not os.path.isfile(path):
+        raise PassbandError(f"{path}: no such file")
+    with open(path) as text:
+        lines = text.read().splitlines()
+    if not lines or lines[0] != HEADER:
+        raise PassbandError(f"{path}: no '{HEADER}' header")
+    points = []
+    for line in lines[1:]:
+        if "=" in line:
+            break
+        try:
+            frequency, gain, _, _ = (float(field) for field in line.split())
+        except ValueError:
+            raise PassbandError(f"{path}: unreadable tone line {line!r}")
+        points.append((frequency * 1e3, gain))
+    if not points:
+        raise PassbandError(f"{path}: no tone")
+    return points
 
 
 def tone_deck(folder, k, frequency, header, netlist):
@@ -136,7 +159,7 @@ def main(argv=None):
             gains = list(pool.map(lambda item: run_tone(item[0], k, item[1], header, netlist),
                                   zip(folders, TONES)))
         errors = [gain - design_gain_db(k, f) for gain, f in zip(gains, TONES)]
-        lines = ["frequency_khz transistors_db design_db error_db"]
+        lines = [HEADER]
         for f, gain, error in zip(TONES, gains, errors):
             lines.append(f"{f / 1e3:.0f} {gain:.4f} {gain - error:.4f} {error:+.4f}")
         lines.append(f"cutoff_khz = {cutoff_hz(k, TONES, errors) / 1e3:.2f}")

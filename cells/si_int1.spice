@@ -38,14 +38,14 @@ xsink_p xp cmfb_in vss vss sky130_fd_pr__nfet_01v8 w=18.5 l=0.5 ad=5.365 as=5.36
 * branch to si_int2, side p
 xcopy0_p bc0_p g2_p vdd vdd sky130_fd_pr__pfet_01v8 w=29.52 l=2 ad=8.561 as=8.561 pd=30.1 ps=30.1 $ K1 of the storage width and 0.7 %, trimmed on the branch bench. Its narrow fingers add 4.6 %, the 0.24 V across it takes about 5 % off
 xcopyc0_p bo0_p vbpc bc0_p vdd sky130_fd_pr__pfet_01v8 w=29.31 l=0.5 ad=8.5 as=8.5 pd=29.89 ps=29.89 $ cascode, leaves about 0.2 V across the copy
-xbsink0_p bo0_p vbn vss vss sky130_fd_pr__nfet_01v8 w=15.43 l=4 ad=4.475 as=4.475 pd=16.01 ps=16.01 $ the copy's 7.6 uA at zero signal, trimmed to it, steered with it
+xbsink0_p bo0_p vbn vss vss sky130_fd_pr__nfet_01v8 w=15.63 l=4 ad=4.533 as=4.533 pd=16.21 ps=16.21 $ the copy's 7.7 uA at zero signal on clock_gen's phases, trimmed to it, steered with it
 xsteer0_p bo0_p pab o2p vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58 $ in on p2 and the gaps
 xbypass0_p bo0_p pbb vbyp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58
 
 * termination into xn, side p
 xcopy1_p bc1_p g2_p vdd vdd sky130_fd_pr__pfet_01v8 w=28.7 l=2 ad=8.323 as=8.323 pd=29.28 ps=29.28 $ crossed z^-1 term, 2.8 % under the forward copy, since the cell's own leak of 2 to 3 % of K1 adds to it
 xcopyc1_p bo1_p vbpc bc1_p vdd sky130_fd_pr__pfet_01v8 w=29.31 l=0.5 ad=8.5 as=8.5 pd=29.89 ps=29.89
-xbsink1_p bo1_p vbn vss vss sky130_fd_pr__nfet_01v8 w=15.01 l=4 ad=4.353 as=4.353 pd=15.59 ps=15.59 $ scaled with its copy
+xbsink1_p bo1_p vbn vss vss sky130_fd_pr__nfet_01v8 w=15.21 l=4 ad=4.411 as=4.411 pd=15.79 ps=15.79 $ scaled with its copy
 xsteer1_p bo1_p pbb xn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58 $ own input phase, device 2 held
 xbypass1_p bo1_p pab vbyp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58
 
@@ -73,14 +73,14 @@ xsink_n xn cmfb_in vss vss sky130_fd_pr__nfet_01v8 w=18.5 l=0.5 ad=5.365 as=5.36
 * branch to si_int2, side n
 xcopy0_n bc0_n g2_n vdd vdd sky130_fd_pr__pfet_01v8 w=29.52 l=2 ad=8.561 as=8.561 pd=30.1 ps=30.1
 xcopyc0_n bo0_n vbpc bc0_n vdd sky130_fd_pr__pfet_01v8 w=29.31 l=0.5 ad=8.5 as=8.5 pd=29.89 ps=29.89
-xbsink0_n bo0_n vbn vss vss sky130_fd_pr__nfet_01v8 w=15.43 l=4 ad=4.475 as=4.475 pd=16.01 ps=16.01
+xbsink0_n bo0_n vbn vss vss sky130_fd_pr__nfet_01v8 w=15.63 l=4 ad=4.533 as=4.533 pd=16.21 ps=16.21
 xsteer0_n bo0_n pab o2n vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58
 xbypass0_n bo0_n pbb vbyp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58
 
 * termination into xp, side n
 xcopy1_n bc1_n g2_n vdd vdd sky130_fd_pr__pfet_01v8 w=28.7 l=2 ad=8.323 as=8.323 pd=29.28 ps=29.28
 xcopyc1_n bo1_n vbpc bc1_n vdd sky130_fd_pr__pfet_01v8 w=29.31 l=0.5 ad=8.5 as=8.5 pd=29.89 ps=29.89
-xbsink1_n bo1_n vbn vss vss sky130_fd_pr__nfet_01v8 w=15.01 l=4 ad=4.353 as=4.353 pd=15.59 ps=15.59
+xbsink1_n bo1_n vbn vss vss sky130_fd_pr__nfet_01v8 w=15.21 l=4 ad=4.411 as=4.411 pd=15.79 ps=15.79
 xsteer1_n bo1_n pbb xp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58
 xbypass1_n bo1_n pab vbyp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58
 

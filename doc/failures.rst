@@ -515,7 +515,20 @@ follows (forward branch p and n, termination, in %):
    0.0 / +0.3, -0.3; -0.7 / -0.3, -0.9; +0.4 / +0.7, +0.9, with every sink
    within 0.9 % of its bias.
 
-The termination keeps under 0.1 % of margin at ss and ff. The storage
+The termination kept under 0.1 % of margin at ss and ff on the bench's
+ideal phases. On the ladder's own phases it does not read the same: the
+model's block deck (clock_gen's phases) gave si_int1's termination and leak
+together +0.64, -0.09 and +1.53 % of K1 at tt, ss and ff in the clean-clone
+run of 0236a8d, so at ff the ladder saw it outside 1 % while the row held.
+The bench now runs on clock_gen's phases, as si_int5's does, and reads the
+forward branch at 0.0 / +0.3, -0.7 / -0.3 and +0.3 / +0.6 % and the
+termination at 0.0, -0.6 and +0.7 % with the same widths. The branch
+currents at zero signal then read +1.3, +1.3 and +1.9 % of the branch bias
+(the copies' current follows device 2's charge steps), so the bias sinks
+went from 15.43 and 15.01 to 15.63 and 15.21 um, which leaves -0.15 to
++0.47 % (``signoff sim`` of branch_si_int1 at each corner on the working
+tree before the commit that made the change, si_int1 redrawn, its DRC,
+LVS and extracted settle passing). The storage
 devices stay at eight fingers, because four of 27 um broke the latch-up
 rules LU.2 and LU.3 in the redraw, and the Y source, cascode and copy
 cascodes were cut to 6, 3 and 3 fingers, which takes the extraction from

@@ -21,6 +21,7 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 sys.path.insert(0, os.path.join(ROOT, "model"))
 
 import measure  # noqa: E402
+import passband  # noqa: E402
 import model_params  # noqa: E402
 
 SIZE = (6.0, 3.4)
@@ -49,22 +50,7 @@ def transistor_points(values_paths):
     return points
 
 
-def passband_points(path):
-    """Transistor gain at each tone of a passband run (benches/passband.py's passband.txt)."""
-    if not os.path.isfile(path):
-        sys.exit(f"plots: {path}: no such file")
-    points = []
-    with open(path) as text:
-        for line in text:
-            fields = line.split()
-            if len(fields) == 4 and fields[0].replace(".", "").isdigit():
-                points.append((float(fields[0]) * 1e3, float(fields[1])))
-    if not points:
-        sys.exit(f"plots: {path} gives no tone")
-    return points
-
-
-def response_plot(records, values, label, out, passband=None):
+def response_plot(records, values, label, out, passband_path=None):
     rows = read_csv(os.path.join(records, "response.csv"))
     frequency = [float(r["frequency_hz"]) for r in rows if float(r["frequency_hz"]) > 0]
     gain = [float(r["gain_db"]) for r in rows if float(r["frequency_hz"]) > 0]
@@ -75,8 +61,11 @@ def response_plot(records, values, label, out, passband=None):
         for corner, points in transistor_points(values).items():
             axis.plot([p[0] / 1e3 for p in points], [p[1] for p in points], markers.get(corner, "s"),
                       color="C3", label=f"transistors, {corner}")
-    if passband:
-        points = passband_points(passband)
+    if passband_path:
+        try:
+            points = passband.read_points(passband_path)
+        except passband.PassbandError as error:
+            sys.exit(f"plots: {error}")
         axis.plot([p[0] / 1e3 for p in points], [p[1] for p in points], "x", color="C2",
                   label="transistors, tt, passband run")
     axis.axhline(-3, color="0.6", lw=0.8, ls="--")

@@ -100,14 +100,18 @@ def gain_db(k, top=GRID_TOP, step=GRID_STEP):
     return freqs, db - db[0]
 
 
-def cutoff(k, step=GRID_STEP):
-    """-3 dB point against the DC gain (Hz), the first fall through it, interpolated in dB."""
-    freqs, db = gain_db(k, step=step)
-    below = np.nonzero(db <= -3.0)[0]
-    if len(below) == 0:
-        raise ValueError(f"no -3 dB point below {GRID_TOP / 1e3:.0f} kHz")
+def first_fall(freqs, db, level=-3.0):
+    """First frequency at which db falls through level, interpolated in dB (ValueError if never)."""
+    below = np.nonzero(np.asarray(db) <= level)[0]
+    if len(below) == 0 or below[0] == 0:
+        raise ValueError(f"the gain does not fall through {level} dB after its first point")
     i = below[0]
-    return freqs[i - 1] + (freqs[i] - freqs[i - 1]) * (-3.0 - db[i - 1]) / (db[i] - db[i - 1])
+    return freqs[i - 1] + (freqs[i] - freqs[i - 1]) * (level - db[i - 1]) / (db[i] - db[i - 1])
+
+
+def cutoff(k, step=GRID_STEP):
+    """-3 dB point against the DC gain (Hz)."""
+    return first_fall(*gain_db(k, step=step))
 
 
 def spread(k, edge):
@@ -364,6 +368,11 @@ def write_include(path, k, gains, edge, f3):
 WAIT_SCALE = 0.99
 
 
+def start_wait(k):
+    """wait_clocks of each cell at constants WAIT_SCALE of the design's."""
+    return wait_clocks([value * WAIT_SCALE for value in k])
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--include", default="benches/ladder_design.inc")
@@ -374,8 +383,7 @@ def main(argv=None):
 
     k = symmetric(fit())
     if args.wait:
-        slow = [value * WAIT_SCALE for value in k]
-        clocks = wait_clocks(slow)
+        clocks = start_wait(k)
         for cell, count in clocks.items():
             print(f"offset entering si_int{cell}: within 10 nA after {count} clocks at K {WAIT_SCALE:g} of design")
         print(f"wait = {max(clocks.values())} clocks")
@@ -399,8 +407,7 @@ def main(argv=None):
         print(f"{name} = {value:.4f}")
     print("LC prototype state peaks over input: " + ", ".join(f"{v:.3f}" for v in lc_state_peaks()))
     print("sampled state peaks over input (a1 b2 a3 b4 a5): " + ", ".join(f"{v:.3f}" for v in sampled_peaks))
-    clocks = wait_clocks([value * WAIT_SCALE for value in k])
-    print(f"wait = {max(clocks.values())} clocks (--wait)")
+    print(f"wait = {max(start_wait(k).values())} clocks (--wait)")
     write_include(args.include, k, gains, edge, f3)
     if args.tone_start:
         write_tone_start(args.tone_start, k)

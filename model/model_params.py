@@ -232,13 +232,10 @@ def cutoff_hz(frequencies, gains):
         raise ModelError("frequencies must start at DC and rise")
     if np.any(gains <= 0):
         raise ModelError("gains must be positive magnitudes")
-    db = 20 * np.log10(gains / gains[0])
-    below = np.nonzero(db <= -3.0)[0]
-    if len(below) == 0:
+    try:
+        return ladder_design.first_fall(frequencies, 20 * np.log10(gains / gains[0]))
+    except ValueError:
         raise ModelError("the response never falls 3 dB below its DC gain")
-    n = below[0]
-    f0, f1, d0, d1 = frequencies[n - 1], frequencies[n], db[n - 1], db[n]
-    return f0 + (f1 - f0) * (-3.0 - d0) / (d1 - d0)
 
 
 def spread_db(frequencies, gains, edge):

@@ -43,7 +43,7 @@ K = design_k()
 # input peak a side at the 4 uA rms differential test level
 INPUT_PEAK_UA = 4.0 * math.sqrt(2) / 2
 # stored signal peak a side over the storage bias, the same in si_int1 to si_int4 (si_int1 was
-# was first built at 9.0 uA on 26 uA, and its headroom row held at ss and 1.62 V there)
+# first built at 9.0 uA on 26 uA, and its headroom row held at ss and 1.62 V there)
 MODULATION = 0.35
 # the output copies (2 K5 of device 2) carry the pins' 10 uA mean
 OUTPUT_BIAS_UA = 10.0

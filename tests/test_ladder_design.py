@@ -111,8 +111,7 @@ class LadderTest(unittest.TestCase):
         with open(os.path.join(ROOT, "rtl", "trim_sar.sv")) as source:
             match = re.search(r"localparam int WaitClocks = (\d+);", source.read())
         self.assertIsNotNone(match)
-        slow = [value * ladder_design.WAIT_SCALE for value in self.k]
-        self.assertGreaterEqual(int(match.group(1)), max(ladder_design.wait_clocks(slow).values()))
+        self.assertGreaterEqual(int(match.group(1)), max(ladder_design.start_wait(self.k).values()))
 
     def tone_window(self, k, correction, start=40):
         import numpy as np
@@ -158,6 +157,17 @@ class LadderTest(unittest.TestCase):
                 level = np.interp(n * 200e-9 + offset, points[:, 0], points[:, 1])
                 self.assertAlmostEqual(level, value, delta=1e-10)
         self.assertEqual(points[-1, 1], 0.0)
+
+    def test_first_fall_known_answer(self):
+        # a gain falling 1 dB a kHz crosses -3 dB at 3 kHz, and -6 dB at 6 kHz
+        import numpy as np
+        freqs = np.arange(0.0, 10e3, 1e3)
+        db = -freqs / 1e3
+        self.assertAlmostEqual(ladder_design.first_fall(freqs, db), 3e3)
+        self.assertAlmostEqual(ladder_design.first_fall(freqs, db, level=-6.0), 6e3)
+        self.assertAlmostEqual(ladder_design.first_fall(freqs, -freqs / 2e3), 6e3)
+        with self.assertRaises(ValueError):
+            ladder_design.first_fall(freqs, np.zeros(len(freqs)))
 
     def test_unfitted_prototype_misses(self):
         omega_t = 2 * math.pi * 246.8e3 / ladder_design.F_CLOCK

@@ -75,6 +75,24 @@ class MeasurementTest(unittest.TestCase):
         self.assertLess(high, 286e3)
         self.assertGreater(passband.spread_db(K, passband.TONES, falling), 0.2)
 
+    def test_points_read_back(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "passband.txt")
+            with open(path, "w") as out:
+                out.write(passband.HEADER + "\n40 -0.0443 -0.0094 -0.0349\n280 -3.1261 -3.0196 -0.1066\n"
+                          "cutoff_khz = 279.51\n")
+            self.assertEqual(passband.read_points(path), [(40e3, -0.0443), (280e3, -3.1261)])
+            with open(path, "w") as out:
+                out.write(passband.HEADER + "\n40 -0.0443 abc -0.0349\n")
+            with self.assertRaises(passband.PassbandError):
+                passband.read_points(path)
+            with open(path, "w") as out:
+                out.write("40 -0.0443 -0.0094 -0.0349\n")
+            with self.assertRaises(passband.PassbandError):
+                passband.read_points(path)
+        with self.assertRaises(passband.PassbandError):
+            passband.read_points(os.path.join(CASES, "no_such_file.txt"))
+
     def test_bad_tones_fail(self):
         with self.assertRaises(passband.PassbandError):
             passband.cutoff_hz(K, [40e3], [0.0])
