@@ -561,3 +561,16 @@ takes 98.4 % of a step on the input pins or straight onto the fold node
 (branch bench at tt), while its branches copy device 2 within 0.3 %. The
 model counts it in si_int1's copy error (1.6 % at tt, 2.1 and 2.3 % at ss
 and ff), and it takes about 0.4 kHz off the -3 dB point.
+
+Passband on transistors
+-----------------------
+
+``make passband`` on the cells of 3e09c09 read a -3 dB point of
+279.51 kHz and a spread of 0.102 dB from DC to 241 kHz at tt, against the
+aim of 280 +- 2 kHz and 0.1 dB (doc/passband.rst). The spread misses by
+0.002 dB. Through the passband the transistors sit 0.03 to 0.04 dB below
+the design and flat within 0.01 dB, and past the edge about 0.11 dB below,
+a residual of the constants of about 0.2 % on average, which is inside
+the 1 % that each branch row allows. Holding the spread to 0.1 dB needs the
+branches within about 0.3 % (design review, finding 38). It was run once
+and not attempted further.

@@ -67,15 +67,15 @@ takes about 90 s a corner.
 =====================  ============  ============  ============
 Figure                 tt            ss            ff
 =====================  ============  ============  ============
-cutoff_khz             279.45        278.04        279.53
-passband spread (dB)   0.105         0.135         0.119
-gain at 100 kHz (dB)   -0.111        -0.013        -0.258
-copy errors (%)        -0.1 to 1.6   0.5 to 2.1    -0.5 to 2.1
-leak a clock (%)       0.01 to 0.61  -0.08 to 0.54 0.11 to 1.00
+cutoff_khz             279.45        278.05        279.60
+passband spread (dB)   0.105         0.136         0.116
+gain at 100 kHz (dB)   -0.111        -0.012        -0.250
+copy errors (%)        -0.1 to 1.6   0.5 to 2.1    -0.5 to 2.0
+leak a clock (%)       0.01 to 0.61  -0.08 to 0.54 0.11 to 0.95
 =====================  ============  ============  ============
 
 The figures are the model bench's prints in the clean-clone sign-off run of
-0236a8d, and the parameters those of its run folders. si_int1 carries the
+a3a65c0, and the parameters those of its run folders. si_int1 carries the
 largest copy error and leak, because device 2 takes only about 98.4 % of
 what reaches its pins or its fold node (doc/failures.rst, Passband spread
 of the model). The settling errors are below what the two clocks resolve.
@@ -99,14 +99,14 @@ clock, plus the start correction of ``benches/tone_start.inc``, with the
 same 50-clock window. The transistors' first sample, read at the end of p1,
 holds what si_int5 stored on the clock before, so the model's window starts
 one clock earlier. It prints model_error_db, the model's gain less the
-transistors'. In the clean-clone sign-off run of 0236a8d:
+transistors'. In the clean-clone sign-off run of a3a65c0:
 
 ======  ===================  =====================  ============
 Corner  Transistors (dB)     Model (dB)             Error (dB)
 ======  ===================  =====================  ============
-tt      -0.025               -0.111                 -0.086
-ss      +0.056               -0.013                 -0.069
-ff      -0.145               -0.257                 -0.112
+tt      -0.025               -0.111                 -0.085
+ss      +0.056               -0.011                 -0.067
+ff      -0.145               -0.249                 -0.104
 ======  ===================  =====================  ============
 
 Records

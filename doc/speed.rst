@@ -268,6 +268,12 @@ configurations with the same figures. ``run-cost`` counts 7,690 s of
 analysis time and estimates 104 minutes for the whole sign-off stage on 2
 cores with the other runs' 3,160 s of wall time.
 
+The clean-clone ``.ci/run`` of a3a65c0 (si_int1's branch bench on
+clock_gen's phases and its bias sinks trimmed there) took 1,599 s (27
+minutes), SIGNOFF PASS on both configurations. ``run-cost`` counts the same
+1,697 clocks, 6,670 s of analysis time, and estimates 102 minutes for the
+whole sign-off stage on 2 cores with the other runs' 2,916 s of wall time.
+
 The main job
 ------------
 

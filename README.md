@@ -46,8 +46,8 @@ with the outputs back on the pins.
 
 ## Results
 
-These figures come from the clean-clone `.ci/run` of commit 0236a8d (8
-cores, empty HOME, 2,034 s, SIGNOFF PASS on both configurations), at
+These figures come from the clean-clone `.ci/run` of commit a3a65c0 (8
+cores, empty HOME, 1,599 s, SIGNOFF PASS on both configurations), at
 reltol 2e-4 with KLU and xtrtol 7, with the SAR verilated for d_cosim.
 si_int1 is simulated as its capacitance-only extraction in every bench
 that holds it (marked extracted), and every other block as its schematic
@@ -60,21 +60,21 @@ doc/datasheet.rst gives the figures with their curves.
 |---|---|---|---|---|---|---|
 | gain_100k_typical | -0.5 to 0.5 dB | -0.036 dB | | | extracted si_int1 | met |
 | gain_100k | -0.5 to 0.5 dB | -0.036 dB | +0.045 dB | -0.156 dB | extracted si_int1 | met |
-| rejection_1m | at least 40 dB | 64.1 dB | 64.0 dB | 63.8 dB | extracted si_int1 | met |
-| thd_100k | at most -40 dBc | -60.3 dBc | -58.3 dBc | -57.3 dBc | extracted si_int1 | met |
+| rejection_1m | at least 40 dB | 63.9 dB | 64.0 dB | 63.8 dB | extracted si_int1 | met |
+| thd_100k | at most -40 dBc | -60.0 dBc | -58.2 dBc | -59.8 dBc | extracted si_int1 | met |
 | power | at most 3.6 mW | 1.84 mW | | | extracted si_int1 | met |
-| offset_trimmed | -100 to 100 nA | 12.5 nA | 12.9 nA | 12.5 nA | extracted si_int1 | met |
-| offset_trimmed_mismatch | -100 to 100 nA, 8 samples | -21.1 to +27.2 nA | | | extracted si_int1 | met |
-| offset_untrimmed_mismatch | printed | -394 to +759 nA | | | extracted si_int1 | printed |
+| offset_trimmed | -100 to 100 nA | 12.6 nA | 12.9 nA | 12.2 nA | extracted si_int1 | met |
+| offset_trimmed_mismatch | -100 to 100 nA, 8 samples | -20.2 to +28.2 nA | | | extracted si_int1 | met |
+| offset_untrimmed_mismatch | printed | -393 to +762 nA | | | extracted si_int1 | printed |
 | trim_clocks | at most 200 | 113.1 | 113.1 | 113.1 | extracted si_int1 | met |
 | comparator_offset | -30 to 30 nA | 0 nA | 0 nA | 0 nA | schematic | met |
 | comparator_offset_mismatch | -30 to 30 nA, 20 samples | 0 to 5 nA | | | schematic | met |
-| settle | at most 80 ns | 66.2 ns | 66.6 ns | 68.5 ns | extracted si_int1 | met |
-| settle_drawn (si_int1 configuration) | at most 80 ns | | 66.6 ns | | extracted si_int1 | met |
-| cmfb_phase_margin | at least 50 deg | 89.6 deg | 91.5 deg | 87.7 deg | extracted si_int1 | met |
+| settle | at most 80 ns | 66.3 ns | 66.7 ns | 68.6 ns | extracted si_int1 | met |
+| settle_drawn (si_int1 configuration) | at most 80 ns | | 66.7 ns | | extracted si_int1 | met |
+| cmfb_phase_margin | at least 50 deg | 89.6 deg | 91.6 deg | 87.7 deg | extracted si_int1 | met |
 | headroom (1.8 V) | at least 0 mV | | 274.7 mV | | extracted si_int1 | met |
-| model_cutoff | 265 to 295 kHz | 279.4 kHz | 278.0 kHz | 279.5 kHz | model, from block simulations (extracted si_int1) | met |
-| model_agreement | -0.3 to 0.3 dB | -0.086 dB | -0.069 dB | -0.112 dB | model against extracted si_int1 | met |
+| model_cutoff | 265 to 295 kHz | 279.4 kHz | 278.0 kHz | 279.6 kHz | model, from block simulations (extracted si_int1) | met |
+| model_agreement | -0.3 to 0.3 dB | -0.085 dB | -0.067 dB | -0.104 dB | model against extracted si_int1 | met |
 | sar_bench | 0 failures | 0 | | | Icarus, model | met |
 | sar_bench_cases | at least 100 | 1,082 | | | Icarus, model | met |
 | reset_test | 0 unknown outputs | 0 | | | Icarus | met |
@@ -83,8 +83,8 @@ doc/datasheet.rst gives the figures with their curves.
 | flow_hold_slack | at least 0 ns | 0.24 ns (slow and fast, 5 % derate) | | | OpenROAD | met |
 | dynamic_range (stretch) | at least 60 dB | 42.8 dB | 42.8 dB | 42.8 dB | extracted si_int1 | missed, printed only |
 | headroom_low_supply (1.62 V, own) | at least 0 mV | | 100.9 mV | | extracted si_int1 | met |
-| bias_hold (own) | -10 to 10 % | +2.4 % | -2.8 % | +5.2 % | extracted si_int1 | met |
-| cm_decay (own) | at most 0.5 | 0.133 | 0.139 | 0.134 | extracted si_int1 | met |
+| bias_hold (own) | -10 to 10 % | +2.6 % | -2.8 % | +5.4 % | extracted si_int1 | met |
+| cm_decay (own) | at most 0.5 | 0.133 | 0.139 | 0.143 | extracted si_int1 | met |
 | bias_lines (own) | -10 to 10 % | -2.8 to +1.7 % | -3.9 to +0.2 % | -2.8 to +3.3 % | schematic | met |
 | bias_lines_mismatch (own) | -10 to 10 %, 8 samples | -4.4 to +9.0 % | | | schematic | met |
 | decision_settle (own) | -10 to 10 nA | 0.12 nA | 0.03 nA | 0.29 nA | schematic | met |
@@ -94,20 +94,20 @@ doc/datasheet.rst gives the figures with their curves.
 | clock_gap (own) | at least 2 ns | 4.00 ns | 5.65 ns | 3.22 ns | schematic | met |
 | clock_early (own) | at least 1 ns | 1.95 ns | 2.88 ns | 1.56 ns | schematic | met |
 | trim_sequence (own) | -40 to 40 nA | 19 nA | 19 nA | 19 nA | schematic, behavioural sense path | met |
-| branch_gain_si_int1 (own) | -1 to 1 % | -0.27 to +0.33 % | -0.94 to -0.32 % | +0.42 to +0.91 % | extracted si_int1 | met |
+| branch_gain_si_int1 (own) | -1 to 1 % | -0.01 to +0.29 % | -0.74 to -0.34 % | +0.33 to +0.66 % | extracted si_int1, clock_gen phases | met |
 | branch_gain_si_int2 (own) | -1 to 1 % | +0.03 to +0.21 % | -0.60 to -0.36 % | +0.33 to +0.47 % | schematic | met |
 | branch_gain_si_int3 (own) | -1 to 1 % | +0.04 to +0.22 % | -0.61 to -0.35 % | +0.35 to +0.50 % | schematic | met |
 | branch_gain_si_int4 (own) | -1 to 1 % | -0.01 to +0.25 % | -0.64 to -0.29 % | +0.31 to +0.52 % | schematic | met |
 | branch_gain_si_int5 (own) | -1 to 1 % | -0.04 to +0.71 % | -0.69 to +0.05 % | +0.25 to +0.93 % | schematic, clock_gen phases | met |
-| branch_sinks_si_int1 to 5 (own) | -2 to 2 % | -0.49 to +0.14 % | +0.32 to +0.87 % | -0.82 to +0.34 % | as above | met |
-| model_cutoff_refit (own) | 277 to 283 kHz | 279.4 kHz | 278.0 kHz | 279.5 kHz | model | met |
-| model_passband_spread (own) | at most 0.17 dB | 0.105 dB | 0.135 dB | 0.119 dB | model | met |
+| branch_sinks_si_int1 to 5 (own) | -2 to 2 % | -0.49 to -0.08 % | -0.13 to +0.47 % | -0.68 to +0.47 % | as above | met |
+| model_cutoff_refit (own) | 277 to 283 kHz | 279.4 kHz | 278.0 kHz | 279.6 kHz | model | met |
+| model_passband_spread (own) | at most 0.17 dB | 0.105 dB | 0.136 dB | 0.116 dB | model | met |
 
 The three planted faults of this configuration are caught by the sign-off
 run: a halved branch of si_int3 (branch_gain_si_int3, down to -49.3 %),
 si_int3's second storage device typed at si_int1's width (model_cutoff,
-312.2 to 314.2 kHz over the corners), and trim_sar's keep decision inverted
-(sar_bench), all in the clean-clone run of 0236a8d.
+312.3 to 314.5 kHz over the corners), and trim_sar's keep decision inverted
+(sar_bench), all in the clean-clone run of a3a65c0.
 
 The pins hold the differential output within 0.1 % of full scale for pin
 voltages from 0.02 to 1.21 V at tt, 0.41 to 0.95 V at ss (1.62 V, -40 C)
@@ -121,7 +121,7 @@ sense path's own offset, which the searches cancel, reached -710 to +490 nA
 in the mismatch samples of d6a5ffb, and takes that share of the DAC's +-2.52 uA range. The
 drawn si_int1 alone (`signoff/si_int1.toml`) passes Magic DRC with no
 error, matches its schematic in netgen (99 devices, 27 ports) and settles in
-66.6 ns at ss on its extraction, where the drawn wiring adds 2,808 fF.
+66.7 ns at ss on its extraction, where the drawn wiring adds 2,808 fF.
 
 The open rows and unbuilt parts, with their reasons, are listed in
 `signoff/pending`. doc/failures.rst keeps each attempt at a missed limit,
