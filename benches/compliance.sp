@@ -23,8 +23,17 @@ xphases p1 p1b p1e p1eb p2 p2b p2e p2eb pse pseb held_phases on1=0 on2=1 sense=1
 * stored state at full scale
 * The output copies are 2 K5 of device 2, so device 2 holds fullscale / (4 K5) a side
 * (5.21 uA) for a 5.66 uA differential output.
-ipkp x5p 0 {istate}
-ipkn 0 x5n {istate}
+gpkp x5p 0 state 0 {istate}
+gpkn 0 x5n state 0 {istate}
+
+* state level, 1 V, held at zero by the nodeset until the cell has converged with no state
+* signoff's HSPICE mode solves every sweep point from its initial guess. With the full state
+* forced into the cell from the start, Newton wandered with nodes of the cell and of bias_gen
+* volts outside the supply, for about 1600 iterations a point at ss, so each point fell back
+* to gmin stepping.
+vstate statelevel 0 1
+rstate statelevel state 1k
+.nodeset v(state)=0
 
 * cell under test, its branch into fold-node levels
 xint5 vdd vss x5p x5n o4p o4n o5p o5n vbn vbs vbc vbp vbpc vref vbyp
@@ -41,9 +50,10 @@ eg1n xint5.g1_n 0 vref 0 1
 ecm cm 0 vbs 0 1
 
 * trim at full scale, every unit on outp
-* An ideal 2.54 uA source stands in for trim_dac. With the DAC itself, Newton failed at
-* every sweep point even at 1000 iterations and each point fell back to gmin stepping.
-itrim vdd o5p 2.54u
+vcode code 0 {vdd}
+venable enable 0 {vdd}
+idac idac vss 5u
+xdac vdd vss code code code code code code code enable idac o5p o5n trim_dac
 
 * sense load, cal low, direct
 vcal cal 0 0
@@ -71,9 +81,11 @@ set num_threads=1
 save v(pin) v(dnom) v(dhigh) v(dlow) i(vsensep) i(vsensen)
 
 * sweep from ground to the supply
-* The cell on bias_gen's live lines (vbp and vbpc most) takes about 250 Newton iterations a
-* point at reltol 2e-4. At ngspice's default limits every point fell back to gmin stepping.
-option itl1=1000 itl2=1000
+* The window is 3.6e-4 of a pin's current, finer than reltol 2e-4 resolves. At 2e-4 the output
+* stopped up to 0.4 nA short of its solution, which moved the high end by 1.7 mV at ss.
+* Every point takes about 80 Newton iterations from the initial guess, close to ngspice's
+* default limit of 100, so the limits leave room.
+option itl1=1000 itl2=1000 reltol=1e-5
 dc vpin 0 $&supply 0.01
 let vpins = v(pin)
 let diff = i(vsensep) - i(vsensen)
