@@ -382,6 +382,34 @@ sample (99.5 clocks), and the whole circuit runs at xtrtol 7
 on a day when a whole-circuit clock cost about twice its earlier analysis
 time, so the row stays open with that run's figures.
 
+CI time, attempt 5
+------------------
+
+A landing's CI may run on 2 cores, where the whole sign-off stage must fit
+in 100 minutes of CPU, and run-cost's estimate stood at 102 to 106 minutes.
+The whole-circuit clock was made cheaper (Simulation speed, A cheaper
+clock), each lever measured on 20 clocks of tone_100k's deck at tt run side
+by side by ngspice directly, then on full runs:
+
+- trim_dac's 63 unit sources as one device a bit with ``m`` and ``mult``:
+  95 s of analysis against 116 s, the same time points, samples within
+  0.02 nA. Kept.
+- A 5 ns maximum step instead of the print step's 1 ns: 12.7 % fewer Newton
+  iterations over tone_100k's 90 clocks, with gain, THD and the start-up
+  offsets inside the spread of three equally accurate 1 ns settings. Kept.
+  Steps of 1.5 and 2 ns moved the output at clock 16 by 116 and 29 nA on
+  the 20-clock cut, and 3, 4, 5 and 10 ns by 1 to 13 nA, so the cut alone
+  can't judge a setting, and the full runs decided.
+- itl4 = 30 against the default 10: the same 10,324 time points and 40,528
+  iterations. Not kept.
+- A 5 ns maximum step on the comparator bench: 17 s against 25 s, but one
+  trip point moved by a whole 10 nA ramp step. Not kept.
+
+Side by side, three runs each, the new tone_100k took 0.74 of the landed
+tree's analysis time (1,263 s against 1,706 s). The settling bench moved
+from a 0.05 to a 0.2 ns maximum step (46 s against 166 s a run, the same
+settling time within 0.01 ns).
+
 Model agreement, attempt 1
 --------------------------
 

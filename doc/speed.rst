@@ -54,6 +54,147 @@ simulation has the same truncation-error control. The whole-circuit figures
 at tt with it are in the next section, beside those of the clean-clone run
 of f23dabf at trtol 1.
 
+A cheaper clock
+---------------
+
+Three quarters of a whole-circuit clock is device evaluation, so it
+follows the number of devices and of Newton iterations. Two changes cut it
+by about a quarter.
+
+trim_dac had 63 unit sources, one instance a unit, so that every unit drew
+its own mismatch. SKY130's models scale the threshold mismatch as
+1/sqrt(w l mult), so one instance with ``m = N`` (the current of N units)
+and ``mult = N`` (the statistics of their sum) stands for N units. Each bit
+now has one source, 6 devices instead of 63, and the whole circuit has
+4,337 equations instead of 4,622. The 125-unit diode had ``m`` without
+``mult`` and so drew one unit's mismatch for all of its units, which moved
+every step together by a sigma of 1.7 %; it now has its ``mult`` too. The
+DAC bench at tt with 40 fixed-seed mismatch samples (seeds 1 to 40, run
+with ``--samples 40``) shows the bits' statistics unchanged:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (sigma over 40 samples)
+     - repeated units (3535e0a)
+     - one device a bit (0130bb1)
+   * - step error at the carry and the half unit
+     - 6.48 nA
+     - 6.19 nA
+   * - output at code 63
+     - 4.58 nA
+     - 4.28 nA
+   * - mean step
+     - 0.68 nA
+     - 0.09 nA
+
+The mean step's sigma fell because the diode's mismatch is now that of 125
+units. On 20 clocks of tone_100k's deck at tt, run side by side by ngspice
+directly, the merged DAC took 95 s of analysis time against 116 s, with the
+same time points, and its output samples agreed within 0.02 nA.
+
+Maximum step
+~~~~~~~~~~~~
+
+Without a fourth argument to ``tran``, ngspice takes the print step (1 ns in
+every whole-circuit deck) as its maximum step. Of the 415 accepted time
+points of a clock, about 250 lie within 20 ns of the two clock edges, where
+clock_gen's phases switch one after another, and about 170 lie between the
+edges at the 1 ns cap. With ``tran 1n 18u 0 5n`` the flat parts take about
+one point in 10 ns, a clock about 295 points, and tone_100k's 90 clocks take
+161,014 Newton iterations instead of 184,495 (12.7 % fewer). The rejected
+points (a fifth to a quarter of all) are set by the edges and stay. Raising
+itl4 to 30 changed no time point, so no point is rejected for want of
+iterations.
+
+The whole circuit's figures move whenever the step sequence changes, even
+between settings of equal accuracy. The numerical differences enter in the
+first clocks and then ride the ladder's slowest modes, so a window from
+clock 40 still holds a few nA of them. The full tone_100k deck at tt, run
+by ngspice directly with each maximum step, read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Maximum step
+     - gain_error_db
+     - thd_dbc
+     - Newton iterations
+   * - 0.9 ns
+     - -0.0155
+     - -58.86
+     - 187,801
+   * - 1 ns
+     - -0.0352
+     - -59.52
+     - 184,495
+   * - 1.1 ns
+     - -0.0311
+     - -60.90
+     - 185,177
+   * - 3 ns
+     - -0.0382
+     - -61.31
+     - 167,164
+   * - 5 ns
+     - -0.0281
+     - -60.35
+     - 161,014
+   * - 10 ns
+     - -0.0282
+     - -60.06
+     - 161,196
+
+The first three are equally accurate settings, so the figures' own
+numerical resolution is about 0.02 dB of gain and 2 dB of THD near
+-60 dBc, and every longer step lies inside that spread. The startup deck
+at tt read an untrimmed offset of -7.40, -6.95 and -7.56 nA, a trimmed
+offset of 12.63, 12.98 and 12.40 nA, trim_clocks of 113.089, 113.089 and
+113.088, and a worst storage bias of 2.55, 2.58 and 2.63 % with maximum
+steps of 1, 1.1 and 5 ns. The 5 ns run took 233,902 iterations against
+265,059. Every whole-circuit deck therefore runs with a 5 ns maximum step.
+A 5 ns step on the comparator bench moved one trip point by a whole ramp
+step (39.7 to 49.7 nA), because its trip lies on the edge of a 10 nA step,
+so that bench keeps 1 ns.
+
+The settling bench ran at a fixed 0.05 ns step. At 0.2 ns it reads
+66.26 ns of settling against 66.27 ns, in 46 s of CPU against 166 s.
+
+Side by side
+~~~~~~~~~~~~
+
+tone_100k at tt through ``signoff sim signoff/skalder.toml tone_100k
+--corner tt``, three runs of the landed tree (3535e0a) and three of the new
+one (c14ebe9), all six at once on 8 cores:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pair
+     - 3535e0a analysis time
+     - c14ebe9 analysis time
+     - Ratio
+   * - 1
+     - 559.9 s
+     - 376.3 s
+     - 0.67
+   * - 2
+     - 541.2 s
+     - 427.5 s
+     - 0.79
+   * - 3
+     - 605.0 s
+     - 459.6 s
+     - 0.76
+   * - all
+     - 1,706.1 s
+     - 1,263.4 s
+     - 0.74
+
+Each old run read a gain error of -0.0361 dB, THD of -60.00 dBc and a model
+error of -0.0853 dB, and each new one -0.0281 dB, -60.35 dBc and
+-0.0934 dB, with 1.8379 mW in both.
+
 Whole-circuit runs
 ------------------
 
