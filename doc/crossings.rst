@@ -149,6 +149,12 @@ of d601f1c. The tightest output compliance is at ss_cold_high, on the low
 side of the pins' range, which the higher supply lifts toward the next
 stage's diode.
 
+The compliance figures above were taken with an ideal 2.54 uA source in
+place of trim_dac. From 2930e57 on, the bench runs trim_dac itself at full
+trim, whose output conductance narrows the pins' range (at tt 0.16 to
+1.01 V instead of 0.02 to 1.21 V), and it has not been run at the crossings
+since.
+
 Not run at the crossings: the whole-circuit benches (tone_100k, two_tone,
 startup), whose 100 to 160 clocks cost 15 to 20 minutes each, the headroom
 bench, whose rows set their own supply, and the noise bench, a stretch
