@@ -20,7 +20,8 @@ rrst rst_src rst_n 1k
 .control
 set num_threads=1
 save i(voutp) i(voutn)
-tran 1n 13.9u
+* a 5 ns maximum step, as in every whole-circuit deck
+tran 1n 13.9u 0 5n
 let idiff = i(voutp) - i(voutn)
 wrdata two_tone.dat idiff
 rusage time

@@ -240,7 +240,9 @@ class LadderTest(unittest.TestCase):
         with open(os.path.join(ROOT, bench["deck"])) as deck:
             text = deck.read()
         self.assertRegex(text, r"(?m)^xstart vbench inp tone_start_two_tone$")
-        stop = float(re.search(r"(?m)^tran 1n ([0-9.]+)u$", text).group(1)) * 1e-6
+        tran = re.search(r"(?m)^tran 1n ([0-9.]+)u(?: 0 [0-9.]+n)?$", text)
+        self.assertIsNotNone(tran, "two_tone's tran line")
+        stop = float(tran.group(1)) * 1e-6
         last = start + (count - 1) * 200e-9
         self.assertGreaterEqual(stop, last)
         self.assertLess(stop, last + 200e-9)
