@@ -8,7 +8,7 @@ vbench vbench 0 {vdd}
 
 * photodiode with both tones from t = 0
 * The correction over the first 20 clocks (tone_start.inc) is fitted to what the start leaves in
-* the 100 kHz and 1 MHz bins of the window, so the window can start at clock 20.
+* the 100 kHz and 1 MHz bins of the window, so the window can start at clock 25.
 bpd vbench inp i = 10u + 1.4142u*sin(2*3.14159265*100k*time) + 2.8284u*sin(2*3.14159265*1meg*time)
 xstart vbench inp tone_start_two_tone
 cpd inp 0 1p
@@ -21,7 +21,7 @@ rrst rst_src rst_n 1k
 set num_threads=1
 save i(voutp) i(voutn)
 * a 5 ns maximum step, as in every whole-circuit deck
-tran 1n 13.9u 0 5n
+tran 1n 14.9u 0 5n
 let idiff = i(voutp) - i(voutn)
 wrdata two_tone.dat idiff
 rusage time

@@ -352,9 +352,11 @@ TONE_STARTS = {
 
 # start fits other than start_correction's defaults
 # two_tone's 1 MHz tone reads 63 dB down, so its correction is fitted to the two tones' bins of
-# the window from clock 20. A fit to the state over the same 20 clocks left 1.2 dB at K 0.96.
+# the window from clock 25. With the window from clock 20, a fit to the state over the same 20
+# clocks left 1.2 dB at K 0.96. On transistors the cell's own start from the operating point
+# still rings in a window from clock 20 (Simulation speed, two_tone's start).
 TONE_START_FITS = {
-    "tone_start_two_tone": {"clocks": 20, "weight": 3e-3, "window": (20, 50)},
+    "tone_start_two_tone": {"clocks": 20, "weight": 3e-3, "window": (25, 50)},
 }
 
 
