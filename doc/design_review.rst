@@ -344,9 +344,14 @@ instead.
      - CI no longer fits a 2-core machine nor 60 minutes on 8.
      - serious
      - tone_100k reads the model's agreement in the same run (three
-       transistor runs fewer). The cheaper whole-circuit clock is still
-       to come.
-     - doc/speed.rst and the pending row ``ci-time``.
+       transistor runs fewer). trim_dac's units are one device a bit and
+       every whole-circuit deck runs at a 5 ns maximum step, so a clock
+       costs 0.74 of the landed tree's side by side; two_tone runs 75
+       clocks instead of 99.5, and the settling bench a quarter of its
+       time.
+     - ``doc/speed.rst`` (A cheaper clock, three side-by-side tone_100k
+       pairs at tt), the DAC rows ``dac_steps`` and
+       ``dac_steps_mismatch``, and the pending row ``ci-time``.
    * - 36
      - Nothing in CI saw whether the refit reached the transistors, and
        benches held the old constants and design currents.
@@ -361,11 +366,13 @@ instead.
      - two_tone can't start like tone_100k in 60 clocks, and tone_100k's
        window from clock 35 holds -69.8 dBc of start transient.
      - serious
-     - tone_100k's window starts at clock 40. two_tone's own start
-       correction is still to come.
+     - tone_100k's window starts at clock 40. two_tone's correction over
+       20 clocks is fitted to the two tones' bins of a window from clock
+       25, so the run is 75 clocks.
      - ``tests/test_ladder_design.py`` (tone start at K scales of 1.0,
-       0.98 and 0.96, below -70 dBc from clock 40); the pending row
-       ``two-tone-start``.
+       0.98 and 0.96, below -70 dBc from clock 40; two_tone's window
+       within 0.1 dB of its steady rejection at the same scales), and
+       two_tone's runs against long ones in ``doc/speed.rst``.
    * - 38
      - The 1 % branch budget can't hold the 0.1 dB spread on transistors.
      - serious

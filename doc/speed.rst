@@ -1,9 +1,11 @@
 Simulation speed
 ================
 
-Every sign-off simulation is one ngspice thread. The whole circuit has 657
-transistors, and its time step is set by the clock edges, so its cost
-grows with the number of simulated clocks. The figures below are ngspice's own analysis time (``rusage time``
+Every sign-off simulation is one ngspice thread. The whole circuit has 819
+transistors with the extracted si_int1 (876 before trim_dac's units were
+merged, 657 when this note began), and its time step is set by the clock
+edges, so its cost grows with the number of simulated clocks. The figures
+below are ngspice's own analysis time (``rusage time``
 at the end of each deck) from ``signoff sim signoff/skalder.toml BENCH
 --corner C --samples 0`` runs, which went side by side with seven to ten
 other simulations on 8 cores. That sharing costs about a factor of 1.5 to 2
@@ -195,6 +197,55 @@ Each old run read a gain error of -0.0361 dB, THD of -60.00 dBc and a model
 error of -0.0853 dB, and each new one -0.0281 dB, -60.35 dBc and
 -0.0934 dB, with 1.8379 mW in both.
 
+two_tone's start
+~~~~~~~~~~~~~~~~
+
+two_tone used to ramp its tones in over 2 us and read its window from
+clock 50, 99.5 clocks a run. It now starts both tones at t = 0 with a
+correction over the first 20 clocks, fitted in the sampled design to what
+the start leaves in the 100 kHz and 1 MHz bins of a window from clock 25,
+so a run is 75 clocks. The 1 MHz output is only about 2 nA, so the reading
+is sensitive to anything else in the window. In the sampled design the
+window reads within 0.01 dB of the steady rejection at K scales of 1.0,
+0.98 and 0.96 (``tests/test_ladder_design.py``), with a correction that
+peaks at 0.15 uA.
+
+On transistors the cells ring by themselves when they start from the DC
+operating point: with no tones the output moves by up to about 16 nA and
+settles by about clock 45, at tt and at ff. That ring, not the tones' own
+start, sets how early a window can begin. The decks below were run by
+ngspice directly on the netlists of ``signoff sim`` runs of 0130bb1, with
+the 5 ns maximum step; the steady figures are windows from clocks 95 to 119
+of runs to 33.9 us (1 ns maximum step, the start fitted to clock 20).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Window from clock
+     - tt
+     - ff
+   * - 20 (a correction fitted to it)
+     - 63.27 dB
+     - 60.58 dB
+   * - 25 (a correction fitted to it)
+     - 63.63 dB
+     - 61.95 dB
+   * - 30 (a correction fitted to it)
+     - 63.14 dB
+     - 64.03 dB
+   * - 50, the old 99.5-clock bench (0130bb1)
+     - 63.91 dB
+     - 63.82 dB
+   * - steady
+     - 62.98 dB
+     - 62.82 dB
+
+Only the window from clock 25 lies within 1 dB of the steady figure at
+both corners, and the old bench read about 1 dB high at both. SS_LINE
+Going later than clock 25 does not help by itself: the ring and the
+numerical spread of a few nA (Maximum step) still move the reading by a
+dB or more until about clock 45.
+
 Whole-circuit runs
 ------------------
 
@@ -277,19 +328,21 @@ Clocks a run
      - Clocks
    * - startup
      - whole circuit
-     - 111 (163 before the shorter sequence)
+     - 127 with the refitted ladder's 82-clock wait (111 with the first
+       66-clock wait, 163 before the shorter sequence)
    * - tone_100k
      - whole circuit
-     - 85 (127 before the corrected start)
+     - 90 with the window from clock 40 (85 from clock 35, 127 before the
+       corrected start)
    * - two_tone
      - whole circuit
-     - 99.5 (101 before)
+     - 75 with the corrected start (99.5 before, 101 earlier)
    * - settle
      - si_int1 and si_int2 with bias_gen, two copies
      - 8
-   * - branch
-     - si_int3 with bias_gen
-     - 4
+   * - branch_si_int1 to branch_si_int5
+     - one cell with bias_gen (si_int1 and si_int5 with clock_gen too)
+     - 4 to 5
    * - comparator
      - sense_load and strongarm
      - 202
@@ -297,12 +350,15 @@ Clocks a run
      - sense_load, strongarm, trim_dac and trim_io
      - 21
    * - compliance
-     - si_int5, bias_gen and sense_load, pins swept in 10 mV steps
-     - .dc (6 to 24 s)
+     - si_int5, bias_gen, trim_dac and sense_load, pins swept in 10 mV
+       steps
+     - .dc (7 to 10 s)
 
 CI simulates 17 whole-circuit runs: startup at three corners and in 8
-mismatch samples (1,221 clocks), tone_100k and two_tone at three corners
-(255 and 299 clocks), 1,775 clocks in all against about 2,466 before.
+mismatch samples (1,397 clocks), tone_100k and two_tone at three corners
+(270 and 225 clocks), 1,892 clocks in all (1,967 with the 99.5-clock
+two_tone, 1,775 with the first constants, about 2,466 before the shorter
+sequence).
 
 CI
 --
