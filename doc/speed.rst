@@ -241,7 +241,12 @@ of runs to 33.9 us (1 ns maximum step, the start fitted to clock 20).
      - 62.82 dB
 
 Only the window from clock 25 lies within 1 dB of the steady figure at
-both corners, and the old bench read about 1 dB high at both. SS_LINE
+both corners, and the old bench read about 1 dB high at both. At ss one
+run to 33.9 us with the window-25 correction and the 5 ns step read 62.17 dB
+from clock 25, and 62.53 to 64.13 dB in six windows from clocks 95 to 119
+(63.2 dB on average): at ss even the steady windows spread by 1.6 dB,
+because a few tenths of a nA of numerical error is a large part of a 2 nA
+output.
 Going later than clock 25 does not help by itself: the ring and the
 numerical spread of a few nA (Maximum step) still move the reading by a
 dB or more until about clock 45.
