@@ -125,7 +125,7 @@ def tone_deck(folder, k, frequency, header, netlist):
                                    clocks=CORRECTION_CLOCKS, weight=CORRECTION_WEIGHT)
     extra = [f".param ftone = {frequency:.6g}", f".param amp = {AMPLITUDE:.6g}", f".include {start}"]
     stop = (LEAD + WINDOW + 1) * PERIOD
-    control = [".control", "set num_threads=1", "save i(voutp) i(voutn)", f"tran 1n {stop:.4g} 0 5n",
+    control = [".control", "set num_threads=1", "save i(voutp) i(voutn)", f"tran 1n {stop:.4g}",
                "let idiff = i(voutp) - i(voutn)", f"wrdata {name}.dat idiff", "rusage time", ".endc", ".end"]
     body = spice_deck.compose(os.path.join(ROOT, "benches", "passband_tone.sp"), header, netlist, extra)
     return name, body + "\n".join(control) + "\n"

@@ -44,9 +44,9 @@ save @m.xdut.xint4.xstore1_p.msky130_fd_pr__pfet_01v8[id] @m.xdut.xint4.xstore1_
 save @m.xdut.xint5.xstore1_p.msky130_fd_pr__pfet_01v8[id] @m.xdut.xint5.xstore1_n.msky130_fd_pr__pfet_01v8[id] @m.xdut.xint5.xstore2_p.msky130_fd_pr__pfet_01v8[id] @m.xdut.xint5.xstore2_n.msky130_fd_pr__pfet_01v8[id]
 * one 'time:' line a time point in the log, for tools/main_job.py
 trace time
-* A 5 ns maximum step instead of the print step's 1 ns: the clock edges set the step, and the
-* figures move less than between two 1 ns runs of equal accuracy (Simulation speed, Maximum step)
-tran 1n 25.4u 0 5n
+* The print step (1 ns) is also the maximum step. Longer ones moved THD at ss by 4 to 10 dB
+* (Simulation speed, Maximum step).
+tran 1n 25.4u
 let start = 1.6u
 let idiff = (i(voutp) - i(voutn)) * 1e9
 

@@ -23,9 +23,9 @@ set num_threads=1
 save v(vdd) i(vdd) i(voutp) i(voutn)
 * one 'time:' line a time point in the log, for tools/main_job.py
 trace time
-* A 5 ns maximum step instead of the print step's 1 ns: the clock edges set the step, and the
-* figures move less than between two 1 ns runs of equal accuracy (Simulation speed, Maximum step)
-tran 1n 18u 0 5n
+* The print step (1 ns) is also the maximum step. Longer ones moved THD at ss by 4 to 10 dB
+* (Simulation speed, Maximum step).
+tran 1n 18u
 let idiff = i(voutp) - i(voutn)
 wrdata tone_100k.dat idiff
 meas tran idd avg i(vdd) from=8u to=18u

@@ -20,8 +20,7 @@ rrst rst_src rst_n 1k
 .control
 set num_threads=1
 save i(voutp) i(voutn)
-* a 5 ns maximum step, as in every whole-circuit deck
-tran 1n 14.9u 0 5n
+tran 1n 14.9u
 let idiff = i(voutp) - i(voutn)
 wrdata two_tone.dat idiff
 rusage time
