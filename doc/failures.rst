@@ -396,19 +396,27 @@ by side by ngspice directly, then on full runs:
   0.02 nA. Kept.
 - A 5 ns maximum step instead of the print step's 1 ns: 12.7 % fewer Newton
   iterations over tone_100k's 90 clocks, with gain, THD and the start-up
-  offsets inside the spread of three equally accurate 1 ns settings. Kept.
+  offsets at tt inside the spread of three equally accurate 1 ns settings.
   Steps of 1.5 and 2 ns moved the output at clock 16 by 116 and 29 nA on
   the 20-clock cut, and 3, 4, 5 and 10 ns by 1 to 13 nA, so the cut alone
-  can't judge a setting, and the full runs decided.
+  can't judge a setting, and the full runs decided. The clean-clone run of
+  12042cd with it passed, but its THD at ss read -53.75 dBc against
+  -58.2 dBc, and direct runs at ss gave -57.1 to -58.8 dBc for 0.9 to 2 ns
+  and -48.4 and -53.75 dBc for 3 and 5 ns. Withdrawn: every whole-circuit
+  deck is back at 1 ns.
 - itl4 = 30 against the default 10: the same 10,324 time points and 40,528
   iterations. Not kept.
 - A 5 ns maximum step on the comparator bench: 17 s against 25 s, but one
   trip point moved by a whole 10 nA ramp step. Not kept.
 
-Side by side, three runs each, the new tone_100k took 0.74 of the landed
-tree's analysis time (1,263 s against 1,706 s). The settling bench moved
-from a 0.05 to a 0.2 ns maximum step (46 s against 166 s a run, the same
-settling time within 0.01 ns).
+With the 5 ns step, three side-by-side pairs of tone_100k took 0.74 of the
+landed tree's analysis time (1,263 s against 1,706 s). Without it, the
+merged DAC alone leaves 0.95 in three side-by-side pairs (1,673 s against
+1,754 s; 0.82 to 0.86 in earlier single comparisons), so the aim of 0.8 is missed and stays
+open (pending row ``clock-cost``). The settling bench moved from a 0.05 to
+a 0.2 ns maximum step (46 s against 166 s a run, the same settling time
+within 0.01 ns at tt, 66.75 and 68.61 ns at ss and ff against 66.7 and
+68.6 ns before).
 
 Model agreement, attempt 1
 --------------------------

@@ -60,8 +60,9 @@ A cheaper clock
 ---------------
 
 Three quarters of a whole-circuit clock is device evaluation, so it
-follows the number of devices and of Newton iterations. Two changes cut it
-by about a quarter.
+follows the number of devices and of Newton iterations. Merging trim_dac's
+units cut it by 5 to 18 %, and a longer maximum step that cut another
+eighth at tt had to be withdrawn because it moved the figures at ss.
 
 trim_dac had 63 unit sources, one instance a unit, so that every unit drew
 its own mismatch. SKY130's models scale the threshold mismatch as
@@ -147,17 +148,53 @@ by ngspice directly with each maximum step, read:
      - -60.06
      - 161,196
 
-The first three are equally accurate settings, so the figures' own
+The first three are equally accurate settings, so at tt the figures' own
 numerical resolution is about 0.02 dB of gain and 2 dB of THD near
 -60 dBc, and every longer step lies inside that spread. The startup deck
 at tt read an untrimmed offset of -7.40, -6.95 and -7.56 nA, a trimmed
 offset of 12.63, 12.98 and 12.40 nA, trim_clocks of 113.089, 113.089 and
 113.088, and a worst storage bias of 2.55, 2.58 and 2.63 % with maximum
 steps of 1, 1.1 and 5 ns. The 5 ns run took 233,902 iterations against
-265,059. Every whole-circuit deck therefore runs with a 5 ns maximum step.
-A 5 ns step on the comparator bench moved one trip point by a whole ramp
-step (39.7 to 49.7 nA), because its trip lies on the edge of a 10 nA step,
-so that bench keeps 1 ns.
+265,059.
+
+At tt, then, a 5 ns step looked safe, and the clean-clone run of 12042cd
+ran every whole-circuit deck with it. That run passed, but tone_100k at ss
+read THD of -53.75 dBc against -58.2 dBc before. The same deck at ss, run by
+ngspice directly, shows that the step is the cause:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Maximum step at ss
+     - gain_error_db
+     - thd_dbc
+   * - 0.9 ns
+     - +0.0608
+     - -57.96
+   * - 1 ns
+     - +0.0458
+     - -58.18
+   * - 1.1 ns
+     - +0.0514
+     - -57.10
+   * - 2 ns
+     - +0.0525
+     - -58.80
+   * - 3 ns
+     - -0.1354
+     - -48.44
+   * - 5 ns
+     - -0.0240
+     - -53.75
+
+At ff, 1 and 3 ns read -0.1555 and -0.1356 dB with -61.26 and -61.40 dBc.
+Why a longer step goes wrong at ss was not found, and which step lengths
+do so is not predictable from tt (2 ns was fine at ss and moved tt's
+output by 29 nA over 20 clocks). Every whole-circuit deck is therefore back at the print
+step of 1 ns as its maximum step, and the 1 ns figures at ss equal those
+of the landed tree. A 5 ns step on the comparator bench moved one trip
+point by a whole ramp step (39.7 to 49.7 nA), because its trip lies on the
+edge of a 10 nA step, so that bench was never changed.
 
 The settling bench ran at a fixed 0.05 ns step. At 0.2 ns it reads
 66.26 ns of settling against 66.27 ns, in 46 s of CPU against 166 s.
@@ -166,8 +203,9 @@ Side by side
 ~~~~~~~~~~~~
 
 tone_100k at tt through ``signoff sim signoff/skalder.toml tone_100k
---corner tt``, three runs of the landed tree (3535e0a) and three of the new
-one (c14ebe9), all six at once on 8 cores:
+--corner tt``, three runs of the landed tree (3535e0a) and three of c14ebe9
+(the merged DAC units and the 5 ns step that was later withdrawn), all six
+at once on 8 cores:
 
 .. list-table::
    :header-rows: 1
@@ -197,6 +235,39 @@ Each old run read a gain error of -0.0361 dB, THD of -60.00 dBc and a model
 error of -0.0853 dB, and each new one -0.0281 dB, -60.35 dBc and
 -0.0934 dB, with 1.8379 mW in both.
 
+The three pairs that count are those of the landed tree (3535e0a) and the
+tree with the merged DAC alone (2fce7c6), again all six at once on 8 cores:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pair
+     - 3535e0a analysis time
+     - 2fce7c6 analysis time
+     - Ratio
+   * - 1
+     - 588.9 s
+     - 563.2 s
+     - 0.96
+   * - 2
+     - 578.0 s
+     - 570.3 s
+     - 0.99
+   * - 3
+     - 587.3 s
+     - 539.9 s
+     - 0.92
+   * - all
+     - 1,754.2 s
+     - 1,673.4 s
+     - 0.95
+
+Earlier the same two decks read 0.86 as one pair (588.7 s against
+507.5 s) and 0.82 on 20 clocks (116 s against 95 s), so the saving of the
+merged units lies between 5 and 18 % by how the machine is loaded, and a
+clock of the final tree costs about 0.85 to 0.95 of the landed tree's,
+short of the 0.8 aimed at (pending row ``clock-cost``).
+
 two_tone's start
 ~~~~~~~~~~~~~~~~
 
@@ -215,7 +286,8 @@ operating point: with no tones the output moves by up to about 16 nA and
 settles by about clock 45, at tt and at ff. That ring, not the tones' own
 start, sets how early a window can begin. The decks below were run by
 ngspice directly on the netlists of ``signoff sim`` runs of 0130bb1, with
-the 5 ns maximum step; the steady figures are windows from clocks 95 to 119
+the 5 ns maximum step that was later withdrawn (Maximum step) unless the
+row says otherwise; the steady figures are windows from clocks 95 to 119
 of runs to 33.9 us (1 ns maximum step, the start fitted to clock 20).
 
 .. list-table::
@@ -233,6 +305,9 @@ of runs to 33.9 us (1 ns maximum step, the start fitted to clock 20).
    * - 30 (a correction fitted to it)
      - 63.14 dB
      - 64.03 dB
+   * - 25, with the 1 ns maximum step of the committed deck
+     - 63.88 dB
+     - 61.89 dB
    * - 50, the old 99.5-clock bench (0130bb1)
      - 63.91 dB
      - 63.82 dB
@@ -241,7 +316,8 @@ of runs to 33.9 us (1 ns maximum step, the start fitted to clock 20).
      - 62.82 dB
 
 Only the window from clock 25 lies within 1 dB of the steady figure at
-both corners, and the old bench read about 1 dB high at both. At ss one
+both corners, with either step (at ss the committed deck reads 63.60 dB),
+and the old bench read about 1 dB high at both. At ss one
 run to 33.9 us with the window-25 correction and the 5 ns step read 62.17 dB
 from clock 25, and 62.53 to 64.13 dB in six windows from clocks 95 to 119
 (63.2 dB on average): at ss even the steady windows spread by 1.6 dB,
