@@ -344,14 +344,14 @@ instead.
      - CI no longer fits a 2-core machine nor 60 minutes on 8.
      - serious
      - tone_100k reads the model's agreement in the same run (three
-       transistor runs fewer). trim_dac's units are one device a bit and
-       every whole-circuit deck runs at a 5 ns maximum step, so a clock
-       costs 0.74 of the landed tree's side by side; two_tone runs 75
-       clocks instead of 99.5, and the settling bench a quarter of its
-       time.
-     - ``doc/speed.rst`` (A cheaper clock, three side-by-side tone_100k
-       pairs at tt), the DAC rows ``dac_steps`` and
-       ``dac_steps_mismatch``, and the pending row ``ci-time``.
+       transistor runs fewer). trim_dac's units are one device a bit, so
+       a clock costs 0.85 to 0.95 of the landed tree's side by side; a
+       5 ns maximum step (0.74) was withdrawn because it moved THD at ss.
+       two_tone runs 75 clocks instead of 99.5, and the settling bench a
+       quarter of its time.
+     - ``doc/speed.rst`` (A cheaper clock, side-by-side tone_100k pairs at
+       tt), the DAC rows ``dac_steps`` and ``dac_steps_mismatch``, and the
+       pending rows ``clock-cost`` and ``ci-time``.
    * - 36
      - Nothing in CI saw whether the refit reached the transistors, and
        benches held the old constants and design currents.
