@@ -368,6 +368,21 @@ zone. The margin at ss became 220 mV (range 0.40 to 1.01 V), with 477 and
 high (ff), and the decision bench's figures are unchanged (0.29 nA at most).
 Kept.
 
+With trim_dac itself in place of an ideal 2.54 uA source (2930e57), every
+sweep point at ss needed gmin stepping. Under signoff's HSPICE
+compatibility mode ngspice solves each ``.dc`` point from its initial guess
+instead of the previous point, and the bench's ideal state sources forced
+5.21 uA into si_int5's fold nodes from the first iteration, so Newton
+wandered with bias_gen's and the cell's nodes volts outside the supply
+(1,594 iterations a point at ss with the DAC, 144 without it). The state
+sources now follow a node that a nodeset holds at zero until the cell has
+converged, and every point converges directly in about 80 iterations. The
+bench also runs at reltol 1e-5, because the 0.1 % window is finer than
+reltol 2e-4 resolves (the high end moved by 1.7 mV at ss). The DAC's own
+output conductance narrows the pins' range: the margin is now 265, 113 and
+279 mV at tt, ss and ff (461, 157 and 637 mV with the ideal source), still
+above the 100 mV asked.
+
 CI time, attempt 4
 ------------------
 
