@@ -68,12 +68,12 @@ ff       16.5 ns                 108.5 ns
 
 At every corner the pins hold from 44.5 ns to 108.5 ns after the rising edge
 of clk. The figures are the tone_100k bench's valid_from_ns and valid_to_ns
-in the clean-clone sign-off run of a3a65c0.
+in the clean-clone sign-off run of 816fb51.
 
 Results
 -------
 
-All figures are from the clean-clone sign-off run of a3a65c0 (``.ci/run``,
+All figures are from the clean-clone sign-off run of 816fb51 (``.ci/run``,
 SIGNOFF PASS). "Extracted" means the whole circuit with si_int1 as its
 capacitance-only extraction and every other block as its schematic with
 junction areas and estimated wire loads. "Model" means the SystemVerilog
@@ -83,25 +83,25 @@ that corner (doc/model.rst).
 =====================================  ==================  ==========  ==========  ==========  ==========
 Figure                                 Limit               tt          ss          ff          Netlist
 =====================================  ==================  ==========  ==========  ==========  ==========
-gain at 100 kHz less the design        -0.5 to 0.5 dB      -0.036      +0.045      -0.156      extracted
-rejection, 100 kHz less 1 MHz          at least 40 dB      63.9        64.0        63.8        extracted
-THD at 100 kHz, 4 uA rms               at most -40 dBc     -60.0       -58.2       -59.8       extracted
+gain at 100 kHz less the design        -0.5 to 0.5 dB      -0.035      +0.046      -0.156      extracted
+rejection, 100 kHz less 1 MHz          at least 40 dB      63.9        63.6        61.9        extracted
+THD at 100 kHz, 4 uA rms               at most -40 dBc     -59.5       -58.2       -61.3       extracted
 supply power                           at most 3.6 mW      1.84        1.62 (*)    2.08 (*)    extracted
-offset after trim                      -100 to 100 nA      12.6        12.9        12.2        extracted
-offset after trim, 8 samples           -100 to 100 nA      -20.2 to
-                                                           +28.2                               extracted
+offset after trim                      -100 to 100 nA      12.6        12.8        12.6        extracted
+offset after trim, 8 samples           -100 to 100 nA      -32.1 to
+                                                           +29.5                               extracted
 offset before trim, 8 samples          printed             -393 to
                                                            +762                                extracted
 clocks to a settled trim               at most 200         113.1       113.1       113.1       extracted
 comparator offset, 20 samples          -30 to 30 nA        0 to 5                              schematic
-settling, full-scale step to 0.1 %     at most 80 ns       66.3        66.7        68.6        extracted
+settling, full-scale step to 0.1 %     at most 80 ns       66.3        66.8        68.6        extracted
 CMFB phase margin                      at least 50 deg     89.6        91.6        87.7        extracted
 headroom at 1.8 V                      at least 0 mV                   274.7                   extracted
 -3 dB point                            265 to 295 kHz      279.4       278.0       279.6       model
 passband spread, DC to 241 kHz         at most 0.17 dB     0.105       0.136       0.116       model
 -3 dB point, passband run              (280 +- 2 kHz aim)  279.5                               extracted
 passband spread, passband run          (0.1 dB aim)        0.102                               extracted
-model gain less transistors, 100 kHz   -0.3 to 0.3 dB      -0.085      -0.067      -0.104      model
+model gain less transistors, 100 kHz   -0.3 to 0.3 dB      -0.086      -0.068      -0.104      model
 dynamic range, kT/C estimate           60 dB (stretch)     42.8        42.8        42.8        extracted
 =====================================  ==================  ==========  ==========  ==========  ==========
 
@@ -143,4 +143,4 @@ THD of the model at 100 kHz against input level (tt).
 The drawn si_int1 with its CMFB (60,932 um2).
 
 The plots are written by ``doc/plots.py`` (``make plots``), from
-the model's records at tt of e844a3a (``make records``) and the rows of the sign-off run above, with the commit in each plot's title.
+the model's records at tt (``make records`` on the tree of 12042cd, whose cells and model bench 816fb51 keeps) and the rows of the sign-off run above, with the run in each plot's title.

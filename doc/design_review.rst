@@ -317,8 +317,10 @@ instead.
      - LVT NMOS halves 48 um and PMOS halves 32 um wide, so that one half
        conducts where the other's threshold leaves a dead zone.
      - sense_pass bench, own row ``sense_pass_drop`` (5.2 mV at ss);
-       compliance bench, own row ``output_compliance`` (220 mV of margin
-       at ss, every corner and crossing met).
+       compliance bench, own row ``output_compliance`` (113 mV of margin
+       at ss with trim_dac itself at full trim in the clean-clone run of
+       816fb51, 220 mV with the ideal source that stood in for it before;
+       every corner and crossing met).
    * - 33
      - The headroom bench's operating point was found only through
        ngspice's transient fallback at ss.

@@ -552,6 +552,31 @@ minutes), SIGNOFF PASS on both configurations. ``run-cost`` counts the same
 1,697 clocks, 6,670 s of analysis time, and estimates 102 minutes for the
 whole sign-off stage on 2 cores with the other runs' 2,916 s of wall time.
 
+The clean-clone ``.ci/run`` of 12042cd (the merged DAC units, the 5 ns
+maximum step that was then withdrawn, two_tone at 75 clocks, the settling
+bench at 0.2 ns, the compliance bench with trim_dac) took 2,619 s (44
+minutes) on a slow day, SIGNOFF PASS on both configurations. startup ran
+at 676 to 1,088 s of analysis a run, against 480 to 798 s at a3a65c0.
+``run-cost`` counted 1,619 clocks with their analysis time and 4,749 s of
+the other runs' wall time (tone_100k's three runs 2,750 s of it), and
+estimated 110 minutes for the whole sign-off stage on 2 cores with
+``--alone 5.23``.
+
+The clean-clone ``.ci/run`` of 816fb51 (the same with every whole-circuit
+deck back at a 1 ns maximum step) took 1,940 s (32 minutes), SIGNOFF PASS
+on both configurations. ``run-cost`` counts the same 1,619 clocks, 8,322 s
+of analysis time and 3,368 s of the other runs' wall time. The 2-core
+estimate needs S, the seconds a clock of tone_100k alone on this machine,
+and two runs of the same deck alone on the same day gave 470.5 and
+588.7 s of analysis time (5.23 and 6.54 s a clock; the landed tree's deck
+alone took 537.6 s between them). With ``--alone 5.23`` the whole sign-off
+stage comes to 99 minutes on 2 cores, and with ``--alone 6.54`` to 116,
+against the budget's 100. The other runs, tone_100k's aside, took 1,868 s
+of wall time side by side against the budget's 1,500 s of CPU (the
+comparator's 23 runs, the model, headroom, settle and flow most), and
+tone_100k's three runs 1,499 s. The 30 minutes are missed by 2, and the 2-core budget holds only on
+the faster of the two measures of S, so ``ci-time`` stays open.
+
 The main job
 ------------
 

@@ -46,8 +46,8 @@ with the outputs back on the pins.
 
 ## Results
 
-These figures come from the clean-clone `.ci/run` of commit a3a65c0 (8
-cores, empty HOME, 1,599 s, SIGNOFF PASS on both configurations), at
+These figures come from the clean-clone `.ci/run` of commit 816fb51 (8
+cores, empty HOME, 1,940 s, SIGNOFF PASS on both configurations), at
 reltol 2e-4 with KLU and xtrtol 7, with the SAR verilated for d_cosim.
 si_int1 is simulated as its capacitance-only extraction in every bench
 that holds it (marked extracted), and every other block as its schematic
@@ -58,23 +58,23 @@ doc/datasheet.rst gives the figures with their curves.
 
 | Row | Limit | tt | ss | ff | Netlist | State |
 |---|---|---|---|---|---|---|
-| gain_100k_typical | -0.5 to 0.5 dB | -0.036 dB | | | extracted si_int1 | met |
-| gain_100k | -0.5 to 0.5 dB | -0.036 dB | +0.045 dB | -0.156 dB | extracted si_int1 | met |
-| rejection_1m | at least 40 dB | 63.9 dB | 64.0 dB | 63.8 dB | extracted si_int1 | met |
-| thd_100k | at most -40 dBc | -60.0 dBc | -58.2 dBc | -59.8 dBc | extracted si_int1 | met |
+| gain_100k_typical | -0.5 to 0.5 dB | -0.035 dB | | | extracted si_int1 | met |
+| gain_100k | -0.5 to 0.5 dB | -0.035 dB | +0.046 dB | -0.156 dB | extracted si_int1 | met |
+| rejection_1m | at least 40 dB | 63.9 dB | 63.6 dB | 61.9 dB | extracted si_int1 | met |
+| thd_100k | at most -40 dBc | -59.5 dBc | -58.2 dBc | -61.3 dBc | extracted si_int1 | met |
 | power | at most 3.6 mW | 1.84 mW | | | extracted si_int1 | met |
-| offset_trimmed | -100 to 100 nA | 12.6 nA | 12.9 nA | 12.2 nA | extracted si_int1 | met |
-| offset_trimmed_mismatch | -100 to 100 nA, 8 samples | -20.2 to +28.2 nA | | | extracted si_int1 | met |
+| offset_trimmed | -100 to 100 nA | 12.6 nA | 12.8 nA | 12.6 nA | extracted si_int1 | met |
+| offset_trimmed_mismatch | -100 to 100 nA, 8 samples | -32.1 to +29.5 nA | | | extracted si_int1 | met |
 | offset_untrimmed_mismatch | printed | -393 to +762 nA | | | extracted si_int1 | printed |
 | trim_clocks | at most 200 | 113.1 | 113.1 | 113.1 | extracted si_int1 | met |
 | comparator_offset | -30 to 30 nA | 0 nA | 0 nA | 0 nA | schematic | met |
 | comparator_offset_mismatch | -30 to 30 nA, 20 samples | 0 to 5 nA | | | schematic | met |
-| settle | at most 80 ns | 66.3 ns | 66.7 ns | 68.6 ns | extracted si_int1 | met |
-| settle_drawn (si_int1 configuration) | at most 80 ns | | 66.7 ns | | extracted si_int1 | met |
+| settle | at most 80 ns | 66.3 ns | 66.8 ns | 68.6 ns | extracted si_int1 | met |
+| settle_drawn (si_int1 configuration) | at most 80 ns | | 66.8 ns | | extracted si_int1 | met |
 | cmfb_phase_margin | at least 50 deg | 89.6 deg | 91.6 deg | 87.7 deg | extracted si_int1 | met |
 | headroom (1.8 V) | at least 0 mV | | 274.7 mV | | extracted si_int1 | met |
 | model_cutoff | 265 to 295 kHz | 279.4 kHz | 278.0 kHz | 279.6 kHz | model, from block simulations (extracted si_int1) | met |
-| model_agreement | -0.3 to 0.3 dB | -0.085 dB | -0.067 dB | -0.104 dB | model against extracted si_int1 | met |
+| model_agreement | -0.3 to 0.3 dB | -0.086 dB | -0.068 dB | -0.104 dB | model against extracted si_int1 | met |
 | sar_bench | 0 failures | 0 | | | Icarus, model | met |
 | sar_bench_cases | at least 100 | 1,082 | | | Icarus, model | met |
 | reset_test | 0 unknown outputs | 0 | | | Icarus | met |
@@ -84,13 +84,14 @@ doc/datasheet.rst gives the figures with their curves.
 | dynamic_range (stretch) | at least 60 dB | 42.8 dB | 42.8 dB | 42.8 dB | extracted si_int1 | missed, printed only |
 | headroom_low_supply (1.62 V, own) | at least 0 mV | | 100.9 mV | | extracted si_int1 | met |
 | bias_hold (own) | -10 to 10 % | +2.6 % | -2.8 % | +5.4 % | extracted si_int1 | met |
-| cm_decay (own) | at most 0.5 | 0.133 | 0.139 | 0.143 | extracted si_int1 | met |
+| cm_decay (own) | at most 0.5 | 0.133 | 0.139 | 0.148 | extracted si_int1 | met |
 | bias_lines (own) | -10 to 10 % | -2.8 to +1.7 % | -3.9 to +0.2 % | -2.8 to +3.3 % | schematic | met |
 | bias_lines_mismatch (own) | -10 to 10 %, 8 samples | -4.4 to +9.0 % | | | schematic | met |
 | decision_settle (own) | -10 to 10 nA | 0.12 nA | 0.03 nA | 0.29 nA | schematic | met |
 | sense_pass_drop (own) | at most 50 mV | 0.69 mV | 5.2 mV | 0.48 mV | schematic | met |
-| output_compliance (own) | at least 100 mV | 461 mV | 157 mV | 637 mV | schematic | met |
+| output_compliance (own) | at least 100 mV | 265 mV | 113 mV | 279 mV | schematic | met |
 | dac_steps (own) | -10 to 10 nA | -0.8 nA | -1.2 nA | -0.6 nA | schematic | met |
+| dac_steps_mismatch (own) | -10 to 10 nA, 8 samples | -9.4 to +7.7 nA | | | schematic | met |
 | clock_gap (own) | at least 2 ns | 4.00 ns | 5.65 ns | 3.22 ns | schematic | met |
 | clock_early (own) | at least 1 ns | 1.95 ns | 2.88 ns | 1.56 ns | schematic | met |
 | trim_sequence (own) | -40 to 40 nA | 19 nA | 19 nA | 19 nA | schematic, behavioural sense path | met |
@@ -107,12 +108,12 @@ The three planted faults of this configuration are caught by the sign-off
 run: a halved branch of si_int3 (branch_gain_si_int3, down to -49.3 %),
 si_int3's second storage device typed at si_int1's width (model_cutoff,
 312.3 to 314.5 kHz over the corners), and trim_sar's keep decision inverted
-(sar_bench), all in the clean-clone run of a3a65c0.
+(sar_bench), all in the clean-clone run of 816fb51.
 
 The pins hold the differential output within 0.1 % of full scale for pin
-voltages from 0.02 to 1.21 V at tt, 0.41 to 0.95 V at ss (1.62 V, -40 C)
-and 0 to 1.37 V at ff (1.98 V, 85 C), with si_int5 at full scale and the
-whole trim range on one pin (compliance bench). The next stage in the
+voltages from 0.16 to 1.01 V at tt, 0.45 to 0.90 V at ss (1.62 V, -40 C)
+and 0 to 0.99 V at ff (1.98 V, 85 C), with si_int5 at full scale and
+trim_dac at full trim, every unit on one pin (compliance bench). The next stage in the
 benches sits at 0.64 to 0.79 V over its swing of 10 uA +- 4.09 uA a pin.
 
 The comparator figure is the offset that the two searches leave, the mean
@@ -187,9 +188,9 @@ The tests build everything from source (the ladder design and the tone
 start correction, the SAR for d_cosim), run the unit tests, run `signoff
 run` on each configuration in `signoff/` with as many simulations side by
 side as the CPU quota allows (`tools/cores.py`), and print the open items.
-CI calls exactly this. A clean-clone run took 33 minutes on 8 cores at
-e844a3a, 41 minutes at bf43118, 37 minutes at eeaf3a9, and 72 to 78 minutes on slower days
-(doc/speed.rst).
+CI calls exactly this. A clean-clone run took 27 minutes on 8 cores at
+a3a65c0, 32 minutes at 816fb51, 44 minutes at 12042cd on a slower day,
+and 72 to 78 minutes on the slowest days seen (doc/speed.rst).
 
     make test
 
